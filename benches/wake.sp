@@ -1,0 +1,17 @@
+wake-up from EN to a settled output at full scale
+.include spice/gopowersense.spice
+.include benches/stimulus.spice
+.param t_en=21u
+vinp inp_drive 0 10m
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(ready) v(en) v(iref) v(vdd) v(xdut.ota_p) v(xdut.ota_n)
+tran 200n 3.6m
+let vout = v(outp) - v(outn)
+let vcm_ota = (v(xdut.ota_p) + v(xdut.ota_n))/2
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vout vcm_ota v(ready) v(en) v(iref) v(vdd)
+.endc
+.end

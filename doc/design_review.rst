@@ -1,0 +1,98 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. Each fault below comes with the concrete case that breaks the plan, the change
+that was made, and the test or run in this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss, 1.62 V, 0 C. A pfet_01v8 needs about 1.0 V of gate drive at 1 uA, so the OTA pair with its inputs
+       at 0.6 V leaves 70 mV for its tail. The V-to-I pair and a CMFB pair comparing at 0.6 V do not fit
+       either.
+     - serious
+     - OTA pair, CMFB amplifier and V-to-I pair on pfet_01v8_lvt. Every block bench is run at ss, 1.62 V
+       and 0 C before integration.
+     - benches/blocks/core_headroom.sp and benches/blocks/vtoi_gm.sp print each tail and source device's
+       saturation margin. Rows gain_low, gain_high and function at ss_000C_1v62.
+   * - R2
+     - Every corner at 10 mV. With Cf of 0.5 pF and 1 uA per input device the closed-loop time constant is
+       about 1.1 us, and chopper settling costs 9 % of gain.
+     - serious
+     - 0.25 pF units (Cin 21, Cf 1), closed-loop time constant below 0.5 us at 70 C, and Cin/Cf = 21 to
+       centre the settled gain on 20.
+     - benches/blocks/core_loop.sp prints the closed-loop time constant. Rows gain_low, gain_high and
+       function at every corner. Row model_gain once the model exists.
+   * - R3
+     - ff with low resistance at +10 mV. A plain pair keeps 60 to 100 mV of the 200 mV input for itself, so
+       the back-end gain moves by -9 % at ff and +7.5 % at ss.
+     - serious
+     - V-to-I with local feedback, a loop gain of at least 4 at the smallest branch current, and a
+       transconductance of 2/Rdeg within 3 % at every corner.
+     - benches/blocks/vtoi_gm.sp prints the transconductance error at each corner. Gain rows at
+       ff_070C_1v98 and ss_000C_1v62.
+   * - R4
+     - ss, 0 C, 10 seeds. The offset budget left out each filter's Igain and Itau outputs and its output
+       mirror, giving 258 uV at 3 sigma (343 uV with pfet bias outputs).
+     - serious
+     - Every weak-inversion back-end device is an nfet_01v8 of 2000 um2 or more, the output mirror is long
+       and in strong inversion, and the budget was recounted to 205 uV.
+     - Row offset over 10 seeds at three corners, with the front-end and back-end shares printed.
+       benches/blocks/backend_chain.sp over seeds 1 to 10.
+   * - R5
+     - Every corner. Reset released while chopping freezes one phase's input on Cin, the OTA output swings
+       between 0 and 40 Vd, the V-to-I clips and the gain reads about 13 V/V for hours.
+     - serious
+     - State ARM releases reset with the input chopper idle (both Cin inputs on INN) and chopping starts one
+       cycle later.
+     - benches/blocks/sequencer_wake.sp checks that reset never falls while chop_en is high. Rows gain_low,
+       gain_high and function at both ends of the input range, and the typical ramp.
+   * - R6
+     - Any corner. NMOS folding sinks at L of 2 um give about 200 nV/rtHz of flicker noise at 20 kHz.
+     - moderate
+     - Every NMOS current source in the OTA signal path has L of 8 um or more.
+     - Row noise at every corner, with the top contributors printed.
+   * - R7
+     - ff, 70 C. Junction leakage of a wide drain on a 0.47 nA node moves the normal-mode Af by 2 to 4 % but
+       the boosted Af by a sixteenth of that, so releasing boost steps the output by 4 to 8 mV.
+     - moderate
+     - Devices on the Itau and Igain nodes are narrow and long, with diffusion balanced between the two
+       nodes.
+     - Row wake at ff_070C_1v98. benches/blocks/filter_af.sp prints Af in both modes at 70 C.
+   * - R8
+     - Every corner. The mirror that turns each filter's output current round to drive RL was in neither the
+       current nor the offset budget.
+     - moderate
+     - The output mirror is part of each filter and counts in its 0.8 uA and in the offset.
+     - Rows power and offset.
+   * - R9
+     - Every corner, SYNC state. The reference sink starts when EN rises while the diode waited for bias_en,
+       so the pin is pulled below VSS and dumps charge onto the mirror at START.
+     - moderate
+     - EN connects the IREF diode itself. Only the mirror outputs wait for bias_en, and the pin floats in
+       power-down.
+     - The wake bench fails when the IREF pin leaves 0 to VDD after EN (tests/test_wake_figures.py holds
+       the check to a pin pulled below ground). Row powerdown.
+   * - R10
+     - ff, 70 C. With a normal-mode time constant of 1.8 ms the output enters the 2 mV band at 2.26 ms, but a
+       final value read at 3 ms is still 1.3 mV off, so the bench would report 1.33 ms.
+     - moderate
+     - The final value comes from an exponential fit of the output after READY, good to 0.2 mV.
+     - scripts/wake_figures.py, with tests/test_wake_figures.py on waveforms of known answer, among them
+       this case.
+   * - R11
+     - Any corner, noise and stability benches on the whole macro. An operating point leaves the
+       transistor-level sequencer's flip-flops undefined, so bias_en may read 0.
+     - serious
+     - The .noise and loop-gain decks hold the control lines at their RUN levels and instantiate the core,
+       the bias block and the output chopper with the V-to-I as load.
+     - benches/noise.sp and benches/stability.sp print the OTA tail current and fail unless it is within
+       10 % of its design value.
