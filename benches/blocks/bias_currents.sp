@@ -21,7 +21,7 @@ vvtoi ib_vtoi ibv 0
 xcore ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvtoi ibv ibv 0 0 sky130_fd_pr__nfet_01v8 w=2 l=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* eight filter units on ntau, drains held at 0.5 V; one is measured
+* four filter units on ntau, as the two filters place them, drains held at 0.5 V; one is measured
 vdrain drain 0 0.5
 vmeas drain dm 0
 xu0a dm ntau u0a 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -29,12 +29,12 @@ xu0b u0a ntau u0b 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=
 xu0c u0b ntau u0c 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xu0d u0c ntau u0d 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xu0e u0d ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* the other seven as one stack seven units wide
-xu7a drain ntau u7a 0 sky130_fd_pr__nfet_01v8 w=140 l=20 ad=40.6 as=40.6 pd=280.58 ps=280.58
-xu7b u7a ntau u7b 0 sky130_fd_pr__nfet_01v8 w=140 l=20 ad=40.6 as=40.6 pd=280.58 ps=280.58
-xu7c u7b ntau u7c 0 sky130_fd_pr__nfet_01v8 w=140 l=20 ad=40.6 as=40.6 pd=280.58 ps=280.58
-xu7d u7c ntau u7d 0 sky130_fd_pr__nfet_01v8 w=140 l=20 ad=40.6 as=40.6 pd=280.58 ps=280.58
-xu7e u7d ntau 0 0 sky130_fd_pr__nfet_01v8 w=140 l=20 ad=40.6 as=40.6 pd=280.58 ps=280.58
+* the other three as one stack three units wide
+xu7a drain ntau u7a 0 sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xu7b u7a ntau u7b 0 sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xu7c u7b ntau u7c 0 sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xu7d u7c ntau u7d 0 sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xu7e u7d ntau 0 0 sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 .control
 set num_threads=1
