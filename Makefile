@@ -40,9 +40,10 @@ blocks: $(SEQUENCER)
 	  echo "== $$deck $$corner"; $(PYTHON) scripts/run_block.py $$deck $$corner || status=1; \
 	done; done; exit $$status
 
+# both halves always run; the target fails if either fails
 test: $(SEQUENCER)
-	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; $(PYTHON) -m pytest -q tests || status=1; \
+	signoff run $(CONFIG) || status=1; exit $$status
 
 layout model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

@@ -16,10 +16,11 @@ let k = 0
 while k < 3
   alter vinp dc = vd[k]
   tran 200n 1.1m
+  let vout_diff = v(outp) - v(outn)
   meas tran t_ready when v(ready)=0.8 rise=1
   let t_end = floor(t_ready/50e-6)*50e-6
   let t_start = t_end - 200e-6
-  meas tran vout_avg avg v(outp,outn) from=$&t_start to=$&t_end
+  meas tran vout_avg avg vout_diff from=$&t_start to=$&t_end
   let vout[k] = vout_avg
   destroy
   let k = k + 1

@@ -7,10 +7,11 @@ vinp inp_drive 0 pwl(0 -10m 1.1m -10m 5.1m 10m)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(ready)
+save v(outp) v(outn) v(inp_drive) v(inn_drive) v(ready)
 tran 200n 5.1m
 let vout = v(outp) - v(outn)
-let vin = v(inp) - v(inn)
+* the shunt voltage as driven; the pins carry the chopper's charge spikes across 1 kOhm
+let vin = v(inp_drive) - v(inn_drive)
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt vin vout v(ready)

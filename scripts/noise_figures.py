@@ -14,6 +14,11 @@ class NoiseError(Exception):
     pass
 
 
+def extends(name, names):
+    """True when name is another entry followed by '.' or '_' and more."""
+    return any(name[:index] in names for index, char in enumerate(name) if char in "._" and index > 0)
+
+
 def contributions(text):
     """Input-referred density of each noise element, in V/rtHz, and the total, from `print all` of plot noise1."""
     values = {}
@@ -33,9 +38,7 @@ def contributions(text):
     gain = total_out / total_in
 
     # an element's total is the entry that no other entry extends it from
-    names = sorted(values)
-    totals = {name: value for name, value in values.items()
-              if not any(name != other and re.match(re.escape(other) + r"[._]", name) for other in names)}
+    totals = {name: value for name, value in values.items() if not extends(name, values)}
     if not totals:
         raise NoiseError("the log lists no noise element")
     covered = math.sqrt(sum(value ** 2 for value in totals.values()))

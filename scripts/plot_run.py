@@ -23,7 +23,8 @@ RUNS = {
 
 def waveform(bench, corner):
     name, columns = RUNS[bench]
-    found = sorted(glob.glob(str(ROOT / "build/signoff/gopowersense/spec" / bench / f"*{corner}*" / name)))
+    pattern = ROOT / "build/signoff" / f"gopowersense.sim.{bench}" / "spec" / bench / corner / name
+    found = sorted(glob.glob(str(pattern)))
     if not found:
         raise WaveformError(f"no {name} of bench {bench} at {corner}; run signoff sim first")
     return read(found[-1], columns)

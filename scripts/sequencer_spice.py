@@ -152,12 +152,13 @@ def parse(text):
                 parser.take(",")
             parser.take(";")
         elif keyword == "assign":
+            line = parser.line()
             parser.take()
             left = parser.net()
             parser.take("=")
             right = parser.net()
             parser.take(";")
-            assigns.append((left, right, parser.line()))
+            assigns.append((left, right, line))
         else:
             line = parser.line()
             cell = parser.name()
@@ -167,6 +168,8 @@ def parse(text):
             while parser.peek() != ")":
                 parser.take(".")
                 pin = parser.name()
+                if pin in pins:
+                    raise NetlistError(f"line {parser.line()}: pin {pin} of instance {instance} is connected twice")
                 parser.take("(")
                 pins[pin] = None if parser.peek() == ")" else parser.net()
                 parser.take(")")
@@ -207,11 +210,26 @@ def node_names(ports, assigns):
         keep, drop = (named[0], b if named[0] == a else a) if named else (a, b)
         parent[drop] = keep
 
+    # ngspice ignores case, and bus bits become name_bit, so a net whose
+    # plain name is taken by another net or a rail gets a numbered suffix
+    taken = {name.lower() for name in ("vdd", "vss", *ports)}
+    names = {}
+
     def node(item):
         kind, name = root(item)
         if kind == "constant":
             return CONSTANTS[name]
-        return re.sub(r"\[(\d+)\]", r"_\1", name)
+        if (kind, name) not in names:
+            plain = re.sub(r"\[(\d+)\]", r"_\1", name)
+            unique = plain
+            if name not in ports:
+                suffix = 1
+                while unique.lower() in taken:
+                    unique = f"{plain}_n{suffix}"
+                    suffix += 1
+                taken.add(unique.lower())
+            names[(kind, name)] = unique
+        return names[(kind, name)]
 
     return node
 

@@ -1,10 +1,6 @@
-.include spice/gopowersense_core.spice
-.include spice/gopowersense_output_chopper.spice
-.include spice/gopowersense_vtoi.spice
-.include spice/gopowersense_filter.spice
-.include spice/gopowersense_bias.spice
-.include spice/gopowersense_clock.spice
-.include build/spice/gopowersense_sequencer.spice
+* gopowersense: the top of the macro. Its leaf cells come from signoff's cell list
+* (the schematics in spice/, the sequencer netlist built by make), so this file
+* includes none of them.
 
 .subckt gopowersense vdd vss inp inn outp outn en clk iref ready
 
@@ -23,7 +19,8 @@ xfilter_p vdd vss i_p outp ntau reset bias_en gopowersense_filter
 xfilter_n vdd vss i_n outn ntau reset bias_en gopowersense_filter
 
 * wire loads
-* estimated at 0.1 fF/um of minimum-width metal2 over the planned floorplan,
+* rough estimates, about 0.1 fF/um of minimum-width metal2 over a guessed floorplan
+* (no layout exists yet),
 * so the long runs (phases across the core, ntau to both filters) get the most
 cw_p1 p1 vss 20f
 cw_p1b p1b vss 20f

@@ -42,7 +42,7 @@ def test_missing_total_fails():
 
 def test_garbled_value_fails():
     with pytest.raises(NoiseError, match="not a number"):
-        contributions(CASE.read_text().replace("= 2.6028481476e-09", "= 2.60x8e-09", 1))
+        contributions(CASE.read_text().replace("= 2.6028481477e-09", "= 2.60x8e-09", 1))
 
 
 def test_elements_that_do_not_add_up_fail():

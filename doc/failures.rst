@@ -1,0 +1,116 @@
+Design failures
+===============
+
+Each note gives what failed, its cause, its fix, and the figure before and after. Figures come from the
+schematic unless a note says otherwise. Block figures are from the block testbenches in benches/blocks run with
+scripts/run_block.py, whole-macro figures from ``signoff sim`` of the named bench.
+
+Core
+----
+
+Tail current set by width on one finger
+   The OTA tail was one pfet finger of W = 25 um against a W = 1 um master, so the two fell in different model
+   bins and the tail carried 0.86 uA instead of 2.5 uA. The output common mode collapsed to 0.02 V. Mirror
+   ratios are now made with fingers of one unit width. Tail current 0.86 uA before, 2.41 uA after
+   (core_headroom, tt). Output common mode 0.02 V before, 0.59 V after.
+
+Leakage on the OTA inputs
+   CMOS reset switches put n+ and p+ junctions on the OTA input nodes, and their leakage was stronger than the
+   pseudo-resistors, so the inputs sat at 0.835 V with the outputs at 0.589 V. The reset switch is now a
+   pfet_01v8_lvt in a well tied to the output, and each pseudo-resistor is two pfets with gate on drain and
+   well on source. Input-to-output difference 246 mV before, below 0.1 mV after (core_headroom, tt).
+
+Operating point at ss
+   Stacks of two nfet_01v8 of W = 0.42 um and L = 20 um did not converge at ss_000C_1v62 (timestep too small).
+   The bias stacks now use L = 15 um, three in series for the NMOS cascode bias and four for the PMOS cascode
+   bias. Convergence failed before and passes after, with a worst saturation margin of 163 mV (core_headroom,
+   ss_000C_1v62).
+
+PMOS load margin at ss
+   With three devices in the PMOS cascode-bias stack the PMOS loads kept 94 mV of saturation margin at
+   ss_000C_1v62. A fourth device raised it to 196 mV (core_headroom).
+
+Closed-loop time constant
+   The closed-loop time constant is 0.55 to 0.56 us on the core's own bench against a target of 0.5 us, and
+   1.02 us in the analog chain at typical (stability), where the V-to-I's 1000 um2 input pair loads the OTA
+   through the output chopper. Cause: an open-loop gain near 65 dB and about 0.5 pF of load per output on the
+   core bench, and the larger V-to-I gate in the chain. Not fixed yet. This is the first recorded attempt.
+
+Back end
+--------
+
+Filter output mirror out of saturation
+   The first output mirror, pfet_01v8 at W/L = 0.025, needed 1.65 V of gate drive and left the filter's output
+   device with 0.15 V of drain voltage. The mirror is now pfet_01v8_lvt at W/L = 0.1 in strong inversion.
+   Boosted Af 0.916 before, 0.9985 after (filter_af, tt).
+
+Filter Af stepped with boost
+   The input node moves about 0.1 V with the 16x bias, so drain-induced barrier lowering changed the input
+   device and not the output device. Matched cascodes on both, with gates on the input node, fix it. Change of
+   Af between modes 0.97 % before, 0.003 % after at tt and 0.012 % at ff_070C_1v98 (filter_af).
+
+V-to-I input device in triode
+   With pfet_01v8_lvt feedback devices (0.73 V of gate drive) the lvt input device kept 26 mV of drain-source
+   voltage. The feedback and output-copy devices are now pfet_01v8. Transconductance error -74 % before,
+   -0.25 % at tt and -0.18 % at ss after (vtoi_gm).
+
+V-to-I at ff, 70 C
+   At ff_070C_1v98 the lvt input device's gate-source voltage falls to about 0.27 V, its drain sits at its
+   source, and it drops into triode again. Transconductance error -47 %, back-end gain 0.53 (vtoi_gm,
+   backend_chain). Not fixed yet. This is the first recorded attempt at this corner.
+
+V-to-I current
+   I0 is 0.50 uA instead of 0.4 uA and the stage draws about 2.0 uA against its 1.3 uA budget, because the
+   output is a copy of the feedback device and doubles the branch current. Not fixed yet.
+
+Back-end polarity
+   The back-end chain first read -0.995 V/V because OUTP was wired to the filter fed by ioutn, while the filter
+   does not invert. OUTP is now taken from the filter fed by ioutp. Gain -0.995 before, +0.995 after
+   (backend_chain, tt).
+
+Bias and clock
+--------------
+
+IREF switch that could not turn on
+   The switch between the IREF diode and the pin was a pfet with its source on the diode's drain, about 0.9 V
+   below VDD, so with 1.8 V of gate drive it barely conducted and the reference sink pulled the pin to -10 V.
+   It is now an nfet driven by EN. Lowest pin voltage after EN -10.6 V before, 0.0001 V after (bias_currents,
+   tt). This is the failure that the review's R9 describes, met in the block.
+
+Oscillating ntau buffer
+   The follower that drives ntau was in a loop with the filter master, whose sixteen full-size units put about
+   100 pF on ntau, so the follower's pole fell onto the master loop's crossover and md swung from 0 to 1.2 V.
+   The master now has the units' W/L on a twenty-fifth of their area, the follower runs at 300 nA and the
+   compensation capacitor on md is 1 pF. ntau settled within 2 % of its boosted value never before, 99 us
+   after bias_en after (bias_currents, tt).
+
+Filter current above its target
+   One unit carries 19.5 nA in boost and about 1.2 nA in normal mode instead of 7.5 nA and 0.47 nA
+   (bias_currents, tt), because the feed devices and the small master units do not scale with W/L as assumed.
+   The corner frequency in normal mode is near 250 Hz instead of 100 Hz. Not fixed yet.
+
+Clock idle phase inverted and short gaps
+   pz and pzb came out swapped, so q1 was low while idle, and the non-overlap gap was 12 ns. The idle drivers
+   were rewired and the delay inverters lengthened to L = 10 um. Gaps 12 ns before, 32 to 67 ns over the three
+   corners after (clock_phases).
+
+Clock leakage at ff, 70 C
+   The phase drivers at L = 0.15 um drew 106 nA with chop_en low at ff_070C_1v98. With L = 0.35 um the gated
+   current is 0.33 nA (clock_phases).
+
+Sequencer
+---------
+
+Registers racing in simulation
+   In the whole macro READY never rose within 1.1 ms (offset, tt), and the sequencer's own bench showed states
+   skipped or repeated after a restart (sequencer_wake, tt: reset fell 380 us after EN instead of 280 us).
+   ngspice sometimes took a single step of several nanoseconds across the 10 ns clock edge, so the kit
+   flip-flops' internal clock inverters and the next register's input all switched within one step, and
+   registers captured on the falling edge or lost a capture. A reference run with 5 ps steps showed the cells
+   behaving correctly. Tighter tolerances (reltol 1e-4 with trtol 0.1, or trtol 0.03) cost 3.5 to 5 times the
+   CPU time and still failed at one corner, and a repeating PWL clock lost its breakpoints on some periods.
+   The benches now build the same 10 ns edge from twenty 0.5 ns pulse steps, which gives ngspice a breakpoint
+   every 0.5 ns across each edge. Before, wrong state sequences at all three corners with some tolerance
+   settings. After, wake and restart correct at all three corners with the default tolerances and with reltol
+   3e-4 (sequencer_wake: READY 1020 us after EN, 1030 us after a restart), and READY 1.050 ms after the start
+   of the macro run at tt.
