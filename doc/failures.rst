@@ -57,7 +57,22 @@ V-to-I input device in triode
 V-to-I at ff, 70 C
    At ff_070C_1v98 the lvt input device's gate-source voltage falls to about 0.27 V, its drain sits at its
    source, and it drops into triode again. Transconductance error -47 %, back-end gain 0.53 (vtoi_gm,
-   backend_chain). Not fixed yet. This is the first recorded attempt at this corner.
+   backend_chain), whole-macro gain 8.97 V/V and settled output 89.9 mV at +10 mV (gain and wake, ff, from
+   the whole signoff run). The PMOS follower keeps its input device saturated only while
+   VDD < Vin + Vsg1 + Vsg2 - Vsd,sat, which depends on VDD, so more threshold in the feedback stack cannot
+   hold both 1.62 V at ss and 1.98 V at ff. First recorded attempt at this corner: not fixed.
+
+V-to-I folded follower (second attempt at ff)
+   The follower was folded: pfet sources into each source node and an nfet_01v8_lvt feedback device from
+   the source node to VSS, so the input device's drain sits one nfet Vgs above ground at every supply. On its
+   own bench the transconductance error became -0.33 % at tt, -0.46 % at ss and -0.27 % at ff (vtoi_gm), and
+   the whole-macro output at ff 201.8 mV (wake, ff). In the analog chain, however, the OTA's common-mode
+   phase margin fell from 64.4 to 24.5 deg and the differential one from 85.0 to 63.1 deg at tt
+   (stability), and the closed-loop time constant rose from 1.02 to 1.58 us. The feedback gate node carries
+   several picofarads at 50 nA, so near the OTA's crossover the source no longer follows the gate and the
+   1000 um2 input devices load the OTA. The stage also draws 1.95 uA against 1.3 uA. The folded version is
+   not in the macro, because it would lose a row that is met (phase_margin_common). Second recorded attempt:
+   not fixed.
 
 V-to-I current
    I0 is 0.50 uA instead of 0.4 uA and the stage draws about 2.0 uA against its 1.3 uA budget, because the
@@ -114,3 +129,23 @@ Registers racing in simulation
    settings. After, wake and restart correct at all three corners with the default tolerances and with reltol
    3e-4 (sequencer_wake: READY 1020 us after EN, 1030 us after a restart), and READY 1.050 ms after the start
    of the macro run at tt.
+
+Count bit lost at ff with mismatch
+   Three of the ten offset seeds at ff_070C_1v98 (3, 7 and 8) gave no value, because READY had not risen by
+   the end of the 1.1 ms run. In seed 3 the count register's top bit fell from 1 to 0 at the falling clock
+   edge at 775 us while its D input was high, so SETTLE restarted its count. The time steps there were 10 to
+   20 ps, so this is not the coarse-step race above. The storage nodes of the kit's cell netlists carry no
+   junction capacitance, and clock feedthrough at the fast corner can then upset a slave latch. Not fixed
+   yet. First recorded attempt.
+
+OTA common-mode spikes at ff
+   The startup figure at ff_070C_1v98 is 3554 us against 300 us, because the OTA output common mode carries a
+   20.4 mV spike at every chopper edge, just outside the 20 mV band, for the whole run. Its half-period mean
+   is within 0.4 mV of the final value by 0.3 ms (wake, ff). The spikes come from the input switches' charge
+   injection and the OTA's slew after each edge. Not fixed yet. First recorded attempt.
+
+Block runner flagged every V-to-I run
+   scripts/run_block.py treated any log line containing "error" as a failure, and vtoi_gm prints
+   gm_error_pct, so every run of that bench was reported as failed. The runner now matches "error" as a
+   whole word. Before, vtoi_gm failed at every corner with no ngspice error; after, it passes at tt with
+   gm_error_pct -0.25.

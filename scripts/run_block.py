@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ import corner as corners  # noqa: E402
 
 ROOT = corners.ROOT
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-FAILURES = ("error", "timestep too small", "simulation(s) aborted", "failed!", "could not find")
+FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted|failed!|could not find", re.I)
 
 
 def deck_at(deck, corner, seed=None):
@@ -31,7 +32,7 @@ def run(deck, corner, seed=None, minutes=30):
                           text=True, timeout=minutes * 60)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    bad = [line for line in log.split("\n") if any(word in line.lower() for word in FAILURES)]
+    bad = [line for line in log.split("\n") if FAILURES.search(line)]
     return done.returncode, log, bad, folder
 
 

@@ -25,8 +25,8 @@ xrref ref 0 0 sky130_fd_pr__res_high_po w=1 l=1026
 set num_threads=1
 op
 let rdeg = 2 / abs(i(vref))
-let i0 = (i(vmp) + i(vmn)) / 2
-let isupply = -i(vsupply) - 100n
+let i0 = 1e6 * (i(vmp) + i(vmn)) / 2
+let isupply = 1e6 * (-i(vsupply) - 100n)
 set rdeg_ohm = $&rdeg
 echo "rdeg_ohm = $&rdeg"
 echo "i0_ua = $&i0"
@@ -36,7 +36,7 @@ let gm = 2 * (i(vmp) - i(vmn)) / 0.4
 let gm_meas = (i(vmp)[40] - i(vmn)[40] - i(vmp)[0] + i(vmn)[0]) / 0.4
 let err = 100 * (gm_meas * $rdeg_ohm / 2 - 1)
 echo "gm_error_pct = $&err"
-let imin = vecmin(i(vmp))
-echo "i_branch_min = $&imin"
+let imin = 1e6 * vecmin(i(vmp))
+echo "i_branch_min_ua = $&imin"
 .endc
 .end
