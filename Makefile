@@ -3,6 +3,8 @@ CORNERS := tt_027C_1v80 ss_000C_1v62 ff_070C_1v98
 BENCHES := offset gain ripple noise power powerdown wake stability typ
 SEQUENCER := build/spice/gopowersense_sequencer.spice
 PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
 .PHONY: all typ wake corners mc blocks test layout model datasheet clean
 

@@ -70,9 +70,20 @@ V-to-I folded follower (second attempt at ff)
    phase margin fell from 64.4 to 24.5 deg and the differential one from 85.0 to 63.1 deg at tt
    (stability), and the closed-loop time constant rose from 1.02 to 1.58 us. The feedback gate node carries
    several picofarads at 50 nA, so near the OTA's crossover the source no longer follows the gate and the
-   1000 um2 input devices load the OTA. The stage also draws 1.95 uA against 1.3 uA. The folded version is
-   not in the macro, because it would lose a row that is met (phase_margin_common). Second recorded attempt:
-   not fixed.
+   1000 um2 input devices load the OTA. The stage also draws 1.95 uA against 1.3 uA. Second recorded attempt,
+   not taken into the macro, because it lost phase_margin_common.
+
+V-to-I local loop ringing
+   The cause of the lost margin was a lightly damped resonance near 200 kHz between the input drain (about
+   3 pF of feedback and copy gates at 50 nA) and the source node (2.0 pF of input-device gate and about 2 pF
+   of fold diodes and copy cascodes). At 100 kHz the stage's input looked like 1.5 pF with -0.38 uS. Cutting
+   the feedback and copy stacks to a quarter of their area made it worse (pm_common 5.8 deg, pm_signal
+   41.1 deg at tt), because the resonance rose to about 300 kHz with a higher Q. The fold diodes and copy
+   cascodes are now w=1 l=5 (same W/L, so the same cascode voltage), and the pair runs at 100 nA a side to
+   damp the loop. On the analog chain at tt, ss and ff: pm_signal 58.2, 59.6 and 56.9 deg, pm_common 73.3,
+   69.3 and 67.8 deg, tau_cl 1.22, 1.14 and 1.40 us (stability). Transconductance error -0.33, -0.45 and
+   -0.23 % (vtoi_gm), whole-macro gain 20.17 V/V at ff (gain). The stage draws 2.05 uA against its 1.3 uA
+   budget. Third attempt: this version is in the macro.
 
 V-to-I current
    I0 is 0.50 uA instead of 0.4 uA and the stage draws about 2.0 uA against its 1.3 uA budget, because the
@@ -140,8 +151,8 @@ Count bit lost at ff with mismatch
 
 OTA common-mode spikes at ff
    The startup figure at ff_070C_1v98 is 3554 us against 300 us, because the OTA output common mode carries a
-   20.4 mV spike at every chopper edge, just outside the 20 mV band, for the whole run. Its half-period mean
-   is within 0.4 mV of the final value by 0.3 ms (wake, ff). The spikes come from the input switches' charge
+   20.0 to 20.4 mV spike at every chopper edge, just outside the 20 mV band, for the whole run. Its mean over
+   each 100 us is within 0.3 mV of the final value from 0.3 ms (wake, ff, with either V-to-I). The spikes come from the input switches' charge
    injection and the OTA's slew after each edge. Not fixed yet. First recorded attempt.
 
 Block runner flagged every V-to-I run

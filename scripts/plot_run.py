@@ -21,8 +21,13 @@ RUNS = {
 }
 
 
-def waveform(bench, corner):
+def waveform(bench, corner, run=None):
     name, columns = RUNS[bench]
+    if run:
+        path = Path(run) / name
+        if not path.is_file():
+            raise WaveformError(f"no {name} in {run}")
+        return read(path, columns)
     pattern = ROOT / "build/signoff" / f"gopowersense.sim.{bench}" / "spec" / bench / corner / name
     found = sorted(glob.glob(str(pattern)))
     if not found:
@@ -60,9 +65,10 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(RUNS))
     parser.add_argument("folder")
     parser.add_argument("--corner", default="tt_027C_1v80")
+    parser.add_argument("--run", help="a run folder of signoff run, in place of the last signoff sim")
     args = parser.parse_args(argv)
     try:
-        plot(args.bench, waveform(args.bench, args.corner), Path(args.folder))
+        plot(args.bench, waveform(args.bench, args.corner, args.run), Path(args.folder))
     except WaveformError as error:
         sys.exit(f"plot_run: {error}")
     print(f"wrote {args.folder}/{args.bench}.csv and {args.bench}.png")

@@ -43,22 +43,30 @@ layout. All figures are from one whole run of `signoff run signoff/gopowersense.
 
 | row | limit | tt_027C_1v80 | worst over the corners | status |
 |---|---|---|---|---|
-| offset (10 seeds a corner) | -250 to 250 uV | -90 to +127 uV | +157 uV (ss, seed 6); 3 ff seeds give no value | pending |
-| gain_low, gain_high | 18 to 22 V/V | 20.11 V/V | 8.97 V/V (ff) | gain_low pending |
-| ripple | at most 400 uVpp | 122 uVpp | 166 uVpp (ss) | met |
+| offset (10 seeds a corner) | -250 to 250 uV | -62 to +145 uV | +186 uV (ss, seed 8); 3 ff seeds give no value | pending |
+| gain_low, gain_high | 18 to 22 V/V | 20.10 V/V | 19.99 and 20.17 V/V (ss, ff) | met |
+| ripple | at most 400 uVpp | 100 uVpp | 127 uVpp (ss) | met |
 | noise at 20 kHz | at most 150 nV/rtHz | 82.3 nV/rtHz | 89.4 nV/rtHz (ff) | met |
-| power | at most 16 uW | 15.0 uW | tt only | met |
+| power | at most 16 uW | 14.4 uW | tt only | met |
 | powerdown | at most 20 nA | 4.1 nA | tt only | met |
-| powerdown_hot (stretch) | at most 200 nA | | 10.1 nA (ff) | met |
-| wake | at most 2 ms | 1.46 ms | 1.99 ms (ss) | met |
-| startup | at most 300 us | 177 us | 3554 us (ff) | pending |
-| function | 180 to 220 mV | 201.5 mV | 89.9 mV (ff) | pending |
-| function_typical | 18 to 22 V/V | 20.03 V/V | tt only | met |
-| phase_margin | at least 45 deg | 85.0 deg | 85.0 deg (tt) | met |
-| phase_margin_common | at least 45 deg | 64.4 deg | 63.6 deg (ss) | met |
+| powerdown_hot (stretch) | at most 200 nA | | 10.4 nA (ff) | met |
+| wake | at most 2 ms | 1.22 ms | 1.44 ms (ss) | met |
+| startup | at most 300 us | 230 us | 3554 us (ff) | pending |
+| function | 180 to 220 mV | 201.3 mV | 200.4 to 202.0 mV | met |
+| function_typical | 18 to 22 V/V | 19.94 V/V | tt only | met |
+| phase_margin | at least 45 deg | 58.2 deg | 56.9 deg (ff) | met |
+| phase_margin_common | at least 45 deg | 73.3 deg | 67.8 deg (ff) | met |
 | model_gain, linearity | | | | not built |
 | sequencer_bench, sequencer_reset | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | not built |
+
+![typical ramp](doc/plots/typ.png)
+
+![wake at +10 mV](doc/plots/wake.png)
+
+The two plots are drawn by scripts/plot_run.py, the script behind `make typ` and `make wake`, from the
+tt_027C_1v80 typ and wake runs of the whole signoff run, on the schematic. The output lags the ramp by the
+normal-mode filter time constant (0.73 ms in the fit), and its slope is 19.94 V/V.
 
 signoff/pending gives the reason for every open row. The failures met on the way, with their figures before
 and after, are in doc/failures.rst, and the design review's faults with the runs that cover them in
@@ -94,17 +102,17 @@ The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `m
 ## Bench CPU time
 
 CPU seconds of each bench in the whole run of `signoff run`, summed over its corners and seeds (one ngspice
-thread a run). signoff runs up to eight at once, and the whole run took 16.5 minutes of wall time.
+thread a run). signoff runs up to eight at once, and the whole run took 19.7 minutes of wall time.
 
 | bench | runs | CPU time (s) | longest run (s) |
 |---|---|---|---|
-| offset | 30 | 2897 | 110 |
-| gain | 3 | 922 | 365 |
-| wake | 3 | 976 | 344 |
-| ripple | 3 | 472 | 175 |
-| typ | 1 | 462 | 462 |
-| power | 1 | 134 | 134 |
-| powerdown | 2 | 59 | 29 |
-| stability | 3 | 7 | 3 |
-| noise | 3 | 4 | 2 |
-| total | 49 | 5934 | |
+| offset | 30 | 3851 | 163 |
+| wake | 3 | 1146 | 395 |
+| gain | 3 | 1091 | 368 |
+| typ | 1 | 514 | 514 |
+| ripple | 3 | 509 | 177 |
+| power | 1 | 121 | 121 |
+| powerdown | 2 | 72 | 43 |
+| stability | 3 | 8 | 3 |
+| noise | 3 | 5 | 2 |
+| total | 49 | 7318 | |
