@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who were given only the
 requirements and the plan. Each fault below comes with the concrete case that breaks the plan, the change
-that was made, and the test or run in this project that covers it.
+that was made, and the test or run in this project that covers it. The figures in the failing cases are the
+review's hand estimates, not results of a run.
 
 .. list-table::
    :header-rows: 1

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause, its fix, and the figure before and after. Figures come from the
-schematic unless a note says otherwise. Block figures are from the block testbenches in benches/blocks run with
-scripts/run_block.py, whole-macro figures from ``signoff sim`` of the named bench.
+Each note gives what failed, its cause, its fix, and the figure before and after. Every figure comes from the
+schematic (no layout exists yet). Block figures are from the block testbenches in benches/blocks run with
+scripts/run_block.py, whole-macro figures from ``signoff sim`` of the named bench or, where a note says so,
+from the whole ``signoff run``.
 
 Core
 ----
@@ -76,9 +77,9 @@ V-to-I folded follower (second attempt at ff)
 V-to-I local loop ringing
    The cause of the lost margin was a lightly damped resonance near 200 kHz between the input drain (about
    3 pF of feedback and copy gates at 50 nA) and the source node (2.0 pF of input-device gate and about 2 pF
-   of fold diodes and copy cascodes). At 100 kHz the stage's input looked like 1.5 pF with -0.38 uS. Cutting
-   the feedback and copy stacks to a quarter of their area made it worse (pm_common 5.8 deg, pm_signal
-   41.1 deg at tt), because the resonance rose to about 300 kHz with a higher Q. The fold diodes and copy
+   of fold diodes and copy cascodes), capacitances estimated by hand. In a scratch AC run at tt, not kept in
+   the project, the stage's input looked like 1.5 pF with -0.38 uS at 100 kHz. Cutting the feedback and copy
+   stacks to a quarter of their area made it worse (pm_common 5.8 deg, pm_signal 41.1 deg at tt, stability), because the resonance rose to about 300 kHz with a higher Q. The fold diodes and copy
    cascodes are now w=1 l=5 (same W/L, so the same cascode voltage), and the pair runs at 100 nA a side to
    damp the loop. On the analog chain at tt, ss and ff: pm_signal 58.2, 59.6 and 56.9 deg, pm_common 73.3,
    69.3 and 67.8 deg, tau_cl 1.22, 1.14 and 1.40 us (stability). Transconductance error -0.33, -0.45 and
@@ -135,6 +136,8 @@ Registers racing in simulation
    registers captured on the falling edge or lost a capture. A reference run with 5 ps steps showed the cells
    behaving correctly. Tighter tolerances (reltol 1e-4 with trtol 0.1, or trtol 0.03) cost 3.5 to 5 times the
    CPU time and still failed at one corner, and a repeating PWL clock lost its breakpoints on some periods.
+   These three findings come from scratch decks (a shift register of kit flip-flops and variants of
+   sequencer_wake) that are not kept in the project.
    The benches now build the same 10 ns edge from twenty 0.5 ns pulse steps, which gives ngspice a breakpoint
    every 0.5 ns across each edge. Before, wrong state sequences at all three corners with some tolerance
    settings. After, wake and restart correct at all three corners with the default tolerances and with reltol
@@ -144,7 +147,8 @@ Registers racing in simulation
 Count bit lost at ff with mismatch
    Three of the ten offset seeds at ff_070C_1v98 (3, 7 and 8) gave no value, because READY had not risen by
    the end of the 1.1 ms run. In seed 3 the count register's top bit fell from 1 to 0 at the falling clock
-   edge at 775 us while its D input was high, so SETTLE restarted its count. The time steps there were 10 to
+   edge at 775 us while its D input was high, so SETTLE restarted its count (seen by rerunning that seed's
+   deck from the whole run with the sequencer's nodes saved). The time steps there were 10 to
    20 ps, so this is not the coarse-step race above. The storage nodes of the kit's cell netlists carry no
    junction capacitance, and clock feedthrough at the fast corner can then upset a slave latch. Not fixed
    yet. First recorded attempt.
@@ -152,8 +156,9 @@ Count bit lost at ff with mismatch
 OTA common-mode spikes at ff
    The startup figure at ff_070C_1v98 is 3554 us against 300 us, because the OTA output common mode carries a
    20.0 to 20.4 mV spike at every chopper edge, just outside the 20 mV band, for the whole run. Its mean over
-   each 100 us is within 0.3 mV of the final value from 0.3 ms (wake, ff, with either V-to-I). The spikes come from the input switches' charge
-   injection and the OTA's slew after each edge. Not fixed yet. First recorded attempt.
+   each 100 us is within 0.3 mV of the final value from 0.3 ms (wake, ff, with either V-to-I). The spikes are
+   thought to come from the input switches' charge injection and the OTA's slew after each edge, which has
+   not been checked by a run. Not fixed yet. First recorded attempt.
 
 Block runner flagged every V-to-I run
    scripts/run_block.py treated any log line containing "error" as a failure, and vtoi_gm prints

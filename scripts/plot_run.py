@@ -1,7 +1,6 @@
 """CSV and PNG of the typical ramp run or the wake run, from the folder of its last signoff sim."""
 
 import argparse
-import glob
 import sys
 from pathlib import Path
 
@@ -22,17 +21,12 @@ RUNS = {
 
 
 def waveform(bench, corner, run=None):
+    """The bench's waveform from a given run folder, or from its last signoff sim at the corner."""
     name, columns = RUNS[bench]
-    if run:
-        path = Path(run) / name
-        if not path.is_file():
-            raise WaveformError(f"no {name} in {run}")
-        return read(path, columns)
-    pattern = ROOT / "build/signoff" / f"gopowersense.sim.{bench}" / "spec" / bench / corner / name
-    found = sorted(glob.glob(str(pattern)))
-    if not found:
-        raise WaveformError(f"no {name} of bench {bench} at {corner}; run signoff sim first")
-    return read(found[-1], columns)
+    folder = Path(run) if run else ROOT / "build/signoff" / f"gopowersense.sim.{bench}" / "spec" / bench / corner
+    if not (folder / name).is_file():
+        raise WaveformError(f"no {name} in {folder}; run signoff sim {bench} first")
+    return read(folder / name, columns)
 
 
 def plot(bench, columns, folder):

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import noise_figures  # noqa: E402
 from noise_figures import NoiseError, contributions  # noqa: E402
 
-CASE = ROOT / "tests/cases/noise_one_point.log"
+CASE = ROOT / "tests/cases/noise_one_point_print.txt"
 
 
 def test_known_contributions():
