@@ -1,12 +1,18 @@
 CONFIG := signoff/gopowersense.toml
-CORNERS := tt_027C_1v80 ss_000C_1v62 ff_070C_1v98
+CORE_CONFIG := signoff/gopowersense_core.toml
+CROSSINGS := crossings/gopowersense_crossings.toml
+CORNERS := tt_027C_1v80,ss_000C_1v62,ff_070C_1v98
+CROSSING_CORNERS := ff_070C_1v62,ss_000C_1v62_rc_low,ff_070C_1v98_rc_high
 BENCHES := offset gain ripple noise power powerdown wake stability typ
+CROSSING_BENCHES := core_headroom core_chop vtoi_gm filter_af bias_currents clock_phases sequencer_wake
+BLOCKS := core_chop core_headroom core_loop core_noise core_edges clock_phases sequencer_wake \
+  clock_receivers bias_currents corner_filter vtoi_gm filter_af backend_chain backend_wake backend_notch
 SEQUENCER := build/spice/gopowersense_sequencer.spice
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all typ wake corners mc blocks test layout model datasheet clean
+.PHONY: all typ wake corners mc blocks crossings test layout model datasheet clean
 
 all: $(SEQUENCER)
 
@@ -16,39 +22,40 @@ $(SEQUENCER): rtl/gopowersense_sequencer.sv synth/sequencer.ys scripts/sequencer
 	$(PYTHON) scripts/sequencer_spice.py build/sequencer/gopowersense_sequencer.v $@
 
 typ: $(SEQUENCER)
-	signoff sim $(CONFIG) typ --corner tt_027C_1v80 | tee build/typ.log
+	signoff sim $(CONFIG) typ --corner tt_027C_1v80 --out build/typ | tee build/typ.log
 	$(PYTHON) scripts/plot_run.py typ build/typ
 
 wake: $(SEQUENCER)
-	signoff sim $(CONFIG) wake --corner tt_027C_1v80 | tee build/wake.log
+	signoff sim $(CONFIG) wake --corner tt_027C_1v80 --out build/wake | tee build/wake.log
 	$(PYTHON) scripts/plot_run.py wake build/wake
 
 corners: $(SEQUENCER)
-	mkdir -p build/corners
-	for corner in $(CORNERS); do for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $$corner > build/corners/$$bench.$$corner.log 2>&1 \
-	    && echo "$$bench $$corner done" || echo "$$bench $$corner FAILED, see build/corners/$$bench.$$corner.log"; \
-	done; done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --out build/corners | tee build/corners.log
 
-# fixed seeds 1 to 10, as the offset row draws them
+# 30 seeds a corner of the default draw, judged by mean and sigma
 mc: $(SEQUENCER)
-	mkdir -p build/mc
-	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 10 | tee build/mc/offset.$$corner.log; \
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out build/mc/$$corner | tee build/mc.$$corner.log; \
 	done
+	$(PYTHON) scripts/mc_summary.py build/mc/* | tee build/mc/summary.txt
 
 blocks: $(SEQUENCER)
-	status=0; for deck in benches/blocks/*.sp; do for corner in $(CORNERS); do \
-	  echo "== $$deck $$corner"; $(PYTHON) scripts/run_block.py $$deck $$corner || status=1; \
-	done; done; exit $$status
+	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --out build/blocks | tee build/blocks.log
+
+# each block's shortest bench at the corners that the ranges allow beyond the three signed off
+crossings: $(SEQUENCER)
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings | tee build/crossings.log
+	$(PYTHON) scripts/crossings_table.py build/crossings > doc/crossings.rst
 
 # both halves always run; the target fails if either fails
 test: $(SEQUENCER)
 	status=0; $(PYTHON) -m pytest -q tests || status=1; \
-	signoff run $(CONFIG) || status=1; exit $$status
+	for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 layout model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
 	rm -rf build
+
+comma := ,

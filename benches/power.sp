@@ -1,7 +1,7 @@
 active power of the whole macro after READY
 .include spice/gopowersense.spice
 .include benches/stimulus.spice
-.param t_en=21u
+.param t_en=21u t_off=1
 vinp inp_drive 0 10m
 
 .control

@@ -1,7 +1,7 @@
 chopper ripple at the output in normal mode after READY
 .include spice/gopowersense.spice
 .include benches/stimulus.spice
-.param t_en=21u
+.param t_en=21u t_off=1
 vinp inp_drive 0 10m
 
 .control

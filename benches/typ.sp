@@ -1,7 +1,7 @@
 whole macro at typical with a full-scale input ramp after READY
 .include spice/gopowersense.spice
 .include benches/stimulus.spice
-.param t_en=21u
+.param t_en=21u t_off=1
 * held at -10 mV through the wake, then ramped to +10 mV
 vinp inp_drive 0 pwl(0 -10m 1.1m -10m 5.1m 10m)
 

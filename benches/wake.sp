@@ -1,7 +1,7 @@
 wake-up from EN to a settled output at full scale
 .include spice/gopowersense.spice
 .include benches/stimulus.spice
-.param t_en=21u
+.param t_en=21u t_off=1
 vinp inp_drive 0 10m
 
 .control

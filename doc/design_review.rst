@@ -97,3 +97,92 @@ review's hand estimates, not results of a run.
        the bias block and the output chopper with the V-to-I as load.
      - benches/noise.sp and benches/stability.sp print the OTA tail current and fail unless it is within
        10 % of its design value.
+
+The first landing on the schematic was reviewed from its netlists, its whole ``signoff run`` and offset runs
+on another draw of 20 seeds a corner (F1 to F8), and the revised plan once more by calculation (R12 and R13).
+Their failing cases are figures of those runs and of that calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Back-end offset spread. On another draw of 20 seeds a corner the back end gave 125 uV sigma at tt and
+       145 uV at ss, and 3 of 58 runs lay beyond 250 uV (-266, -295 and -290 uV). Seeds 1 to 10 passed by
+       chance.
+     - serious
+     - I0 back to 0.4 uA, turn mirrors large and in strong inversion, the copy grown as far as the local
+       loop allows, the filter's input, output and follower devices grown, and a device-by-device budget
+       beside the devices.
+     - ``make mc`` (offset on 30 seeds a corner, mean and sigma by scripts/mc_summary.py). backend_chain
+       on 30 seeds a corner. Row offset.
+   * - F2
+     - Sequencer registers under mismatch. A count bit was lost at ff in 3 of 10 seeds, so those offset runs
+       gave no value, and READY rose 200 us early at tt on another draw. CLK and EN reached kit cells with
+       10 ns edges against the Liberty's 1.5 ns.
+     - serious
+     - Schmitt-trigger receivers for CLK and EN in gopowersense_clock, so no kit cell sees an edge slower
+       than 1.5 ns.
+     - clock_receivers prints the transition at the kit cell pins. Row offset gives a value in every seed,
+       and READY's time after EN is printed by the offset bench. sequencer_wake at every corner.
+   * - F3
+     - Start-up at ff. The OTA output common mode carried a 20 mV kick at every chopper edge, so the
+       start-up figure read 3554 us against 300 us.
+     - moderate
+     - Start-up judged on whole-chopper-period averages of the common mode, with the kick's peak printed.
+       The edge that makes the kick was found by holding each chopper in turn. Two attempts to reduce it in
+       the circuit are recorded in doc/failures.rst.
+     - core_edges (each chopper held in turn). Row startup, with cm_spike_mv printed by the wake bench.
+   * - F4
+     - Filter corner. The normal-mode corner was 190 Hz at tt and 121 to 263 Hz over the corners against a
+       corner near 100 Hz, because Itau came from a feed in another inversion level than its diode.
+     - moderate
+     - Itau from IREF by a ratio of matched units, one master unit identical to the filter units, and the
+       16:1 of boost made on the feed side by sixteen equal devices. Designed and measured on the block
+       benches, but not in the macro yet, because its master loop rings in the analog chain (doc/failures.rst).
+     - corner_filter prints fc_normal_hz and fc_boost_hz at each corner, and the wake bench prints
+       fc_normal_hz. Open in signoff/pending as filter_corner.
+   * - F5
+     - Gain read in the wrong mode. The gain bench read the output in SETTLE, with the filter boosted.
+     - moderate
+     - The three input points are read after READY, with final values from a decay fit of whole-period
+       averages, and the boosted gain is printed beside them.
+     - Rows gain_low and gain_high. scripts/gain_figures.py with tests/test_gain_figures.py.
+   * - F6
+     - Offset shares. The V-to-I and filter shares were lumped into one back-end figure.
+     - moderate
+     - The offset bench prints vos_front_uv, vos_vtoi_uv from the V-to-I's output currents, and
+       vos_filter_uv.
+     - Row offset, and ``make mc`` summarises each share by mean and sigma.
+   * - F7
+     - Power-down only from cold. EN never fell after a wake in any bench.
+     - moderate
+     - The powerdown bench wakes the macro through READY, drops EN, checks that READY falls, and takes the
+       larger of the cold and the after-wake current.
+     - Rows powerdown and powerdown_hot.
+   * - F8
+     - A runner beside signoff. Block benches ran through the project's own corner headers and seeds.
+     - minor
+     - Every block bench has its [[bench]] entry, ``make blocks`` runs them with ``signoff sim``, and the
+       project's runner is gone.
+     - ``make blocks``.
+   * - R12
+     - Offset floor at ss, 0 C. With I0 at 0.50 uA against 0.30 uA of signal a side, the filters, the V-to-I
+       pair and the loads gave about 77 uV sigma, the quarter copy about 78 uV and the 1:4 turn mirror 77 to
+       109 uV, about 130 uV in all.
+     - serious
+     - As F1, judged as mean plus 3 sigma under 230 uV on 30 seeds a corner.
+     - ``make mc``. backend_chain on 30 seeds a corner.
+   * - R13
+     - Matched master units on ntau. Sixteen filter-size master units would put about 100 pF on ntau, the
+       case that oscillated before.
+     - serious
+     - One master unit identical to the filter units, and the 16:1 made on the feed side, as in F4, which is
+       not in the macro yet.
+     - bias_currents prints the ntau settling after bias_en and after boost release. Row wake at every
+       corner.

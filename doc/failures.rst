@@ -2,9 +2,10 @@ Design failures
 ===============
 
 Each note gives what failed, its cause, its fix, and the figure before and after. Every figure comes from the
-schematic (no layout exists yet). Block figures are from the block testbenches in benches/blocks run with
-scripts/run_block.py, whole-macro figures from ``signoff sim`` of the named bench or, where a note says so,
-from the whole ``signoff run``.
+schematic (no layout exists yet). Block figures are from the block testbenches in benches/blocks, run with the
+project's own block runner in the notes before the edge common-mode note and with ``signoff sim`` from there on.
+Whole-macro figures are from ``signoff sim`` of the named bench or, where a note says so, from the whole
+``signoff run``.
 
 Core
 ----
@@ -87,8 +88,45 @@ V-to-I local loop ringing
    budget. Third attempt: this version is in the macro.
 
 V-to-I current
-   I0 is 0.50 uA instead of 0.4 uA and the stage draws about 2.0 uA against its 1.3 uA budget, because the
-   output is a copy of the feedback device and doubles the branch current. Not fixed yet.
+   I0 was 0.50 uA instead of 0.4 uA, and the stage drew about 2.0 uA against its 1.3 uA budget, because the
+   output is a copy of the feedback device and doubles the branch current. I0 is now 0.39 to 0.40 uA, but
+   the stage draws 2.17 to 2.20 uA (vtoi_gm), because its reference branch now carries 200 nA so that the
+   large mirrors start within START. Not fixed.
+
+Back-end offset spread
+   On the back-end chain at ss_000C_1v62 the offset had 174 uV sigma over 30 seeds, 145 uV of it from the
+   V-to-I and 51 uV from the filters (backend_chain). Cause: the quarter copy (160 against 640 um2) and the
+   1:4 lvt turn mirror (200 against 800 um2), both near weak inversion, and I0 at 0.5 uA. The attempts:
+
+   - nfet_01v8 feedback and copy devices in strong inversion put the lvt pair into triode at ff, 70 C
+     (drain 0.748 V, source 0.760 V). Transconductance error -35.5 % at ff, -2.0 % at ss and -3.2 % at tt
+     (vtoi_gm). Not kept; the feedback and copy are lvt again.
+   - lvt feedback and copy with the fold diodes and copy cascode kept. At W/L 0.1 the error was -6.9 % at
+     ff. At W/L 0.15 it was -1.4 %, but the feedback device left saturation at ff by 33 mV and the copy
+     cascode kept 1 mV at ss, where the lvt turn mirror needed 1.16 V (vtoi_gm). The fold diodes and the
+     cascode were removed: the feedback device now drains into the source node and the copy straight into
+     the turn diode, for less than 1 % of transconductance.
+   - A pfet_01v8 turn mirror at W/L 0.025 left the turn node at 0.12 V at ss and the copy in triode, with
+     -13.2 % of error at ss (vtoi_gm). W/L 0.075 gives -1.7 % on the same bench.
+   - The first full set gave a V-to-I share of 60.8 uV sigma on 30 seeds and 53.8 uV on 200 seeds at ss
+     (backend_chain). The devices were regrown by their measured sensitivities, to 38.1 uV sigma on 30 seeds,
+     and the OTA's closed-loop time constant rose from 1.22 to 1.72 us at tt (stability).
+   - Large mirrors started slowly. pbias (about 35 pF on a 50 nA reference) and the turn nodes (about 22 pF
+     pulled down by 0.1 uA) had not settled in the read window, so the whole-macro gain at ss read 22.98 V/V
+     (gain, read in SETTLE) against 19.99 V/V before, and a 10-seed offset run of that version is void. Four
+     reference units at 200 nA and smaller source and turn units bring pbias within 163 us of enable at ss
+     (backend_wake), and the gain at ss to 20.21 V/V.
+
+   Final design: I0 of 0.39 to 0.40 uA, feedback device and copy of 1280 um2 each (nfet_01v8_lvt, the copy a
+   quarter by W/L), turn mirrors of 480 um2 a side in strong inversion, source units of 1600 um2 a side, and
+   the filter's input and output devices at 4000 um2, its followers four in series at 3920 um2 each and its
+   output mirror seven lvt devices of 1960 um2 a side. On 30 seeds (backend_chain) the back-end offset has
+   mean and sigma of 1.0 and 75.6 uV at ss, 1.3 and 67.1 uV at tt, 1.6 and 58.1 uV at ff, so mean plus 3 sigma
+   is 228, 203 and 176 uV. The V-to-I share alone has 59.9, 53.9 and 47.6 uV sigma, which is 178 uV at 3
+   sigma at ss against the plan's 110 uV, and the filters 33.5, 27.7 and 21.7 uV. The whole macro at ss over
+   10 seeds gave -93.1 to +105.5 uV, mean -10.3 and sigma 69.2 uV (offset, in a copy of the project with the
+   other blocks as committed before). Still open: the V-to-I share above its budget, 2 uV of margin at ss on
+   the back-end chain, and the V-to-I's 2.2 uA against its 1.3 uA budget, which its copy-and-turn output sets.
 
 Back-end polarity
    The back-end chain first read -0.995 V/V because OUTP was wired to the filter fed by ioutn, while the filter
@@ -115,6 +153,40 @@ Filter current above its target
    One unit carries 19.5 nA in boost and about 1.2 nA in normal mode instead of 7.5 nA and 0.47 nA
    (bias_currents, tt), because the feed devices and the small master units do not scale with W/L as assumed.
    The corner frequency in normal mode is near 250 Hz instead of 100 Hz. Not fixed yet.
+
+Filter corner from a feed in another inversion level
+   Itau comes from a 0.42/36 um pfet feed against the 4/8 um IREF diode, so the normal-mode corner is 235 Hz
+   at tt, 295 Hz at ss and 197 Hz at ff (corner_filter) against a corner near 100 Hz, and it follows the
+   supply. A bias block that derives Itau from IREF by ratios of matched units was designed and is not in
+   the macro yet. Its structure: six copies of the IREF diode in series, a five-to-two nfet turnaround, a
+   sixteen-unit feed diode and sixteen feed units, of which one feeds the master in normal mode and all
+   sixteen in boost, a master identical to one filter unit, 5 pF on md, and a start-up helper that mirrors a
+   25 nA reference less a replica of the master into md and the feed gate while boosted. On its own
+   benches it gave a normal-mode corner of 100.5 Hz at tt, 92.4 Hz at ss, 112.1 Hz at ff and 108.0 Hz at ff
+   with 1.62 V (corner_filter), with mean and sigma over 30 seeds of 100.6 and 3.46 Hz at tt, 92.5 and 3.36
+   Hz at ss, 112.3 and 3.55 Hz at ff, and -8.1 to -8.5 % of corner for 10 % less IREF. The attempts on the
+   way:
+
+   - IREF/160 through a four-device reference row gave 0.72 nA and a 150 Hz corner (corner_filter, tt). Six
+     devices give IREF/200, 0.50 nA and 100.5 Hz, so about 0.50 nA is needed for 100 Hz rather than the
+     plan's 0.47 nA.
+   - One full-size master with the earlier 1 pF on md went into relaxation oscillation, and the boosted Itau
+     averaged 1.2 nA against 10 nA with 198 nA peaks (bias_currents, tt). The master's own stack lags its
+     gate by about 17 us at 8 nA and 150 us at 0.5 nA, which the review's settling estimate left out. With
+     5 pF an AC loop-gain run at tt (not kept) gave 50 deg at 6.4 kHz in boost and 70 deg at 485 Hz in
+     normal mode.
+   - With the feed alone md was still rising 300 us after bias_en (bias_currents, tt). A comparator helper
+     stayed on and gave 46.9 nA of boosted Itau, because its w=0.5 um pfet reference carried about 22 nA
+     instead of 4 nA. A current-mode helper on the feed gate settled in 263 us with ntau 90 mV high. The
+     helper on md and the feed gate settles ntau to 2 % in 266 to 271 us after bias_en at the three corners
+     (bias_currents), against the 150 us of START, and after boost release in 782 to 867 us.
+   - In the analog chain (a scratch transient of benches/chain.spice with bias_en stepped, not kept) the
+     helper's two outputs together made the master loop ring, ntau swinging by about 40 mV at 10 kHz from
+     150 to 300 us after bias_en, and the run took 88 s against 13 s with the committed bias block. Without
+     the pull on the feed gate the chain ran in 12 s, but the whole macro at tt still took about 520 s of wall
+     time a seed for the offset bench and 550 s for the power bench, against about 135 s and 190 s with the
+     committed bias block, with about seven ngspice runs sharing the eight cores. The block was not taken into the macro for that reason; the
+     ringing master loop is the fault to mend first.
 
 Clock idle phase inverted and short gaps
    pz and pzb came out swapped, so q1 was low while idle, and the non-overlap gap was 12 ns. The idle drivers
@@ -153,6 +225,29 @@ Count bit lost at ff with mismatch
    junction capacitance, and clock feedthrough at the fast corner can then upset a slave latch. Not fixed
    yet. First recorded attempt.
 
+Count bit lost at ff, the cause
+   Scratch copies of the ff_070C_1v98 seed 3 offset deck (kept outside the project) showed the cause. As
+   it was, the count register's top bit fell at 775 us and READY never rose; the buffered clock crossed its
+   10 to 90 % band in two time points and a slave node fell from 1.95 to 0.28 V in one 0.21 ns step. With
+   5 ps steps forced across that edge the node dipped to 1.80 V and recovered, and READY rose at 1050 us.
+   With the kit cells carrying extracted junction areas and capacitance READY also rose at 1050 us, and so
+   it did with ``.option chgtol=1e-16`` (3 to 6 points on each clock edge). The latch is not upset; the
+   default charge tolerance of 1e-14 C is larger than the whole charge of a kit storage node (about 2 fC),
+   so the step control never limits the step across a flip-flop's internal clock edge and Newton can land
+   in the latch's other state. Schmitt-trigger receivers on CLK and EN now give the kit cells edges of
+   0.60 ns or less at every corner (clock_receivers), and every whole-macro deck runs with chgtol=1e-16.
+   Before, seeds 3, 7 and 8 of ten gave no value at ff (offset). After, seeds 1, 2, 3, 7 and 8 give READY
+   1029.0 us after EN (offset, ff, with seeds 3, 7 and 8 rerun by hand from that run's decks).
+
+Receiver edges and thresholds
+   The EN edge at the flip-flops first read 2.61 ns (clock_phases, tt), a measurement with 20 ns steps that
+   saw the edge in two points; with 5 ps steps it read 0.76 ns. With a 2/1 um output stage the EN edge was
+   1.09 ns at ss (clock_receivers), so the stage was widened to 4/2 um for 0.59 ns. Thresholds from a DC
+   sweep failed, because the sequencer's latches needed gmin stepping at almost every point and the rising
+   threshold read 0.46 V, below the falling one of 0.71 V at ss; they now come from a 10 us triangle on EN.
+   With l=0.5 um feedback devices the hysteresis was 0.75 V at tt, and with l=1 um it is 0.63 V at all three
+   corners (clock_receivers).
+
 OTA common-mode spikes at ff
    The startup figure at ff_070C_1v98 is 3554 us against 300 us, because the OTA output common mode carries a
    20.0 to 20.4 mV spike at every chopper edge, just outside the 20 mV band, for the whole run. Its mean over
@@ -165,3 +260,34 @@ Block runner flagged every V-to-I run
    gm_error_pct, so every run of that bench was reported as failed. The runner now matches "error" as a
    whole word. Before, vtoi_gm failed at every corner with no ngspice error; after, it passes at tt with
    gm_error_pct -0.25.
+
+Common-mode kick at the chopper edges
+   The kick was traced on core_edges, a bench of the core, the output chopper and the V-to-I with bench phases
+   of 2 ns edges, at +10 mV. At ff_070C_1v98 the output common mode kicks by 17.6 mV with both choppers
+   running, by 32.2 mV with the output chopper held and by 1.6 mV with the input chopper held. At 0 mV the
+   three cases give 10.3, 1.4 and 1.6 mV, and at tt_027C_1v80 with +10 mV 13.0, 41.0 and 1.2 mV. A waveform of
+   one edge at ff (a scratch copy of the bench's deck with more nodes saved, not kept) shows two parts: the
+   common mode of the Cin plates drops by 9 mV when p1 falls at the start of the gap, and the output common
+   mode dips by a further 11 mV within 30 ns of the next phase, while the differential output jumps by
+   200 mV as the output chopper puts the V-to-I gates, which hold the demodulated level, onto the other OTA
+   outputs. So the edge that makes the kick is the signal step at each phase change, and the switch charge
+   adds less than half of it.
+
+   First attempt: the PMOS loads and cascodes carried 0.4 uA instead of 0.25 uA (fixed sinks 1.4 uA), so that
+   the 0.3 uA that a full-scale edge steers in the pair at ff no longer cuts one cascode off. Kick at ff 17.6
+   before, 16.4 mV after with the output common mode re-centred, and 13.0 before, 13.6 mV after at tt.
+   Input noise rose from 82.5 to 86.7 nV/rtHz at tt (core_noise) for 0.3 uA more. Not kept.
+
+   Second attempt: two-finger input switches, each with a one-finger dummy nfet on the capacitor side driven
+   by the complementary phase. The plate common mode at the start of the gap went from -15.5 mV to +7.0 mV,
+   so the dummies over-compensate, and the kick stayed at 14.0 mV (14.2 mV without dummies in the same
+   scratch copy). Not kept.
+
+   With the V-to-I replaced by a linear 2 pF load on each demodulator output, the kick at ff is 9.9 mV with
+   both choppers running and 1.3 mV with the output chopper held (scratch copy of core_edges, not kept), so
+   about half of the kick comes from the V-to-I's input, whose large gates are swapped between the OTA
+   outputs at every edge.
+
+   Start-up is now judged on whole-chopper-period averages of the common mode, as every chopped figure is,
+   and the wake bench prints the kick's peak over the last four periods as cm_spike_mv. The kick itself is
+   not reduced in the circuit after two attempts.

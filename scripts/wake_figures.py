@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveforms import CHOPPER_PERIOD, WaveformError, crossing, fit_decay, period_averages, read  # noqa: E402
+from waveforms import CHOPPER_PERIOD, WaveformError, crossing, final_after_ready, period_averages, read  # noqa: E402
 
 BAND = 2e-3
 CM_BAND = 20e-3
@@ -33,15 +33,19 @@ def figures(columns):
     t_en = crossing(time, columns["v(en)"], supply / 2)
     t_ready = crossing(time, columns["v(ready)"], supply / 2, after=t_en)
 
-    # final value from period averages after READY, so chopper ripple does not bias the fit
-    middles, averages = period_averages(time, vout, np.ceil(t_ready / CHOPPER_PERIOD) * CHOPPER_PERIOD, time[-1])
-    final, step, tau, rms = fit_decay(middles, averages, t_ready)
-    if rms > FIT_RMS_LIMIT:
-        raise WaveformError(f"the decay fit leaves {rms * 1e3:.3f} mV rms, more than {FIT_RMS_LIMIT * 1e3:g} mV")
+    final, step, tau, rms = final_after_ready(time, vout, t_ready, FIT_RMS_LIMIT)
     settled = last_outside(time, vout, final, BAND, t_en)
 
-    cm_final = float(np.mean(vcm[time >= time[-1] - 4 * CHOPPER_PERIOD]))
-    started = last_outside(time, vcm, cm_final, CM_BAND, t_en)
+    # start-up on whole chopper periods from EN, because the common mode kicks at every chopper edge
+    last_periods = time >= time[-1] - 4 * CHOPPER_PERIOD
+    cm_final = float(np.mean(vcm[last_periods]))
+    cm_ends, cm_averages = period_averages(time, vcm, t_en, time[-1])
+    cm_ends = cm_ends + CHOPPER_PERIOD / 2
+    outside = np.flatnonzero(np.abs(cm_averages - cm_final) > CM_BAND)
+    if len(outside) and outside[-1] == len(cm_ends) - 1:
+        raise WaveformError(f"the common mode is still outside {cm_final:g} +/- {CM_BAND:g} at the end of the run")
+    started = cm_ends[outside[-1] if len(outside) else 0]
+    spike = float(np.max(np.abs(vcm[last_periods] - cm_final)))
 
     pin = columns["v(iref)"][time >= t_en]
     if pin.min() < -PIN_TOLERANCE or pin.max() > supply + PIN_TOLERANCE:
@@ -51,9 +55,11 @@ def figures(columns):
         "t_settle_ms": (max(settled, t_ready) - t_en) * 1e3,
         "t_ready_ms": (t_ready - t_en) * 1e3,
         "t_start_us": (started - t_en) * 1e6,
+        "cm_spike_mv": spike * 1e3,
         "vout_mv": final * 1e3,
         "step_after_ready_mv": step * 1e3,
         "tau_normal_ms": tau * 1e3,
+        "fc_normal_hz": 1 / (2 * np.pi * tau),
         "fit_rms_mv": rms * 1e3,
         "iref_min_v": float(pin.min()),
         "iref_max_v": float(pin.max()),

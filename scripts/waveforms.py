@@ -115,3 +115,12 @@ def fit_ramp(time, vin, vout, start, taus=None):
     basis = [vin, np.ones_like(time)]
     coefficients, tau, rms = _exponential_fit(basis, vout, time, start, taus)
     return coefficients[0], tau, rms
+
+
+def final_after_ready(time, vout, t_ready, rms_limit):
+    """Settled value of vout from a decay fit to its whole-period averages after READY: final, step, tau, rms."""
+    middles, averages = period_averages(time, vout, np.ceil(t_ready / CHOPPER_PERIOD) * CHOPPER_PERIOD, time[-1])
+    final, step, tau, rms = fit_decay(middles, averages, t_ready)
+    if rms > rms_limit:
+        raise WaveformError(f"the decay fit leaves {rms * 1e3:.3f} mV rms, more than {rms_limit * 1e3:g} mV")
+    return final, step, tau, rms

@@ -5,8 +5,8 @@
 .subckt gopowersense vdd vss inp inn outp outn en clk iref ready
 
 * control
-xsequencer vdd vss clk en bias_en chop_en reset boost ready gopowersense_sequencer
-xclock vdd vss clk chop_en p1 p1b p2 p2b pz pzb q1 q1b q2 q2b gopowersense_clock
+xsequencer vdd vss clk_rx en_rx bias_en chop_en reset boost ready gopowersense_sequencer
+xclock vdd vss clk en chop_en clk_rx en_rx p1 p1b p2 p2b pz pzb q1 q1b q2 q2b gopowersense_clock
 xbias vdd vss iref en bias_en boost ib_core ib_vtoi ntau gopowersense_bias
 
 * front end
@@ -39,6 +39,8 @@ cw_boost boost vss 10f
 cw_ready ready vss 10f
 cw_clk clk vss 20f
 cw_en en vss 20f
+cw_clk_rx clk_rx vss 20f
+cw_en_rx en_rx vss 30f
 cw_iref iref vss 10f
 cw_ib_core ib_core vss 15f
 cw_ib_vtoi ib_vtoi vss 15f

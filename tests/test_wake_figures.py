@@ -45,6 +45,31 @@ def test_known_final_value_and_times():
     assert found["t_start_us"] == pytest.approx(150, abs=1)
 
 
+def test_start_up_reads_period_averages_and_the_spike_peak():
+    # 25 mV kicks of 2 us at every chopper edge stay out of the start-up time; they lift the mean by 2 mV,
+    # so they peak 23 mV above it
+    columns = wake(t_cm=150e-6)
+    time = columns["time"]
+    kicks = np.where(np.mod(time, 25e-6) < 2e-6, 25e-3, 0.0)
+    columns["vcm_ota"] = columns["vcm_ota"] + np.where(time > T_EN + 150e-6, kicks, 0.0)
+    found = wake_figures.figures(columns)
+    assert found["t_start_us"] == pytest.approx(150, abs=1)
+    assert found["cm_spike_mv"] == pytest.approx(23, abs=0.1)
+
+
+def test_late_common_mode_sets_start_up():
+    found = wake_figures.figures(wake(t_cm=400e-6))
+    assert found["t_start_us"] == pytest.approx(400, abs=1)
+    assert found["cm_spike_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_common_mode_that_never_starts_fails():
+    columns = wake()
+    columns["vcm_ota"] = np.where(columns["time"] < columns["time"][-1] - 100e-6, 0.0, 0.6)
+    with pytest.raises(WaveformError, match="common mode"):
+        wake_figures.figures(columns)
+
+
 def test_a_late_read_final_value_is_not_used():
     # a final value read at the end of a short run would pass this case; the fit must not
     found = wake_figures.figures(wake(stop=3.0e-3))

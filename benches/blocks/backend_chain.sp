@@ -22,10 +22,16 @@ xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 
 
 * the filter is non-inverting, so the one fed by ioutp drives outp
 xvtoi vdd 0 inp inn ioutp ioutn en ib gopowersense_vtoi
-xfilter_p vdd 0 ioutp outp ntau preset en gopowersense_filter
-xfilter_n vdd 0 ioutn outn ntau preset en gopowersense_filter
+vmeter_p ioutp filter_in_p 0
+vmeter_n ioutn filter_in_n 0
+xfilter_p vdd 0 filter_in_p outp ntau preset en gopowersense_filter
+xfilter_n vdd 0 filter_in_n outn ntau preset en gopowersense_filter
 cloadp outp 0 2p
 cloadn outn 0 2p
+
+* degeneration at this corner, from a copy of one unit
+vref ref 0 1
+xrref ref 0 0 sky130_fd_pr__res_high_po w=1 l=1026
 
 .control
 set num_threads=1
@@ -33,9 +39,18 @@ op
 let isupply = -i(vsupply) - 100n - 7.5n
 let cm = (v(outp) + v(outn)) / 2
 let offset = (v(outp) - v(outn)) / 20
+let rdeg = 2 / abs(i(vref))
+let i0 = 1e6 * (i(vmeter_p) + i(vmeter_n)) / 2
+let vos_vtoi = 1e6 * (i(vmeter_p) - i(vmeter_n)) * rdeg / 2 / 20
+let vos_filter = 1e6 * offset - vos_vtoi
 echo "i_supply = $&isupply"
+echo "i0_ua = $&i0"
 echo "out_cm = $&cm"
 echo "offset_in = $&offset"
+echo "vos_vtoi_uv = $&vos_vtoi"
+echo "vos_filter_uv = $&vos_filter"
+
+* the output stays in the mismatch run, so the gain is read from two points
 dc vdiff -0.2 0.2 0.4
 let gain = (v(outp)[1] - v(outn)[1] - v(outp)[0] + v(outn)[0]) / 0.4
 echo "gain_backend = $&gain"

@@ -63,7 +63,7 @@ meas tran cm_signal avg vcm from=$&t1 to=$&t2
 let gain_vv = avg_signal/10m
 echo "gain_vv = $&gain_vv"
 echo "vcm_out = $&cm_signal"
-wrdata $RUN/chop_signal vdem v(outp) v(outn)
+wrdata chop_signal vdem v(outp) v(outn)
 
 alter vinp dc=0
 tran 5n 440u 0 20n

@@ -104,7 +104,7 @@ echo "pm_signal_deg = $&pm_signal_deg"
 echo "ugf_signal_mhz = $&ugf_signal_mhz"
 echo "tau_cl_us = $&tau_cl_us"
 echo "loop_dc_signal_db = $&a0_signal_db"
-wrdata $RUN/loop_signal t_signal
+wrdata loop_signal t_signal
 
 * common-mode loop
 setplot ac4

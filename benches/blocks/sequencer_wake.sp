@@ -1,9 +1,15 @@
-sequencer wake and restart on the kit's transistor-level cells
+sequencer wake and restart on the kit's transistor-level cells, behind the clock block's pin receivers
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include build/spice/gopowersense_sequencer.spice
+.include spice/gopowersense_clock.spice
 
-* supply
+* The storage nodes of the kit cells hold about 2 fC, below the default charge tolerance, so the
+* step control does not see them and a latch can land in its other state across a clock edge.
+.option chgtol=1e-16
+
+* supplies of the sequencer and of the clock block
 vsup vdd 0 {vdd}
+vclock_supply vdd_clock 0 {vdd}
 
 * CLK: 20 kHz, 10 ns edges
 .include benches/clock.spice
@@ -14,7 +20,26 @@ rclk clk_src clk 1k
 ven en_src 0 pwl(0 0 30u 0 30.01u {vdd} 1300u {vdd} 1300.01u 0 1320u 0 1320.01u {vdd} 2500u {vdd} 2500.01u 0)
 ren en_src en 1k
 
-xdut vdd 0 clk en bias_en chop_en reset boost ready gopowersense_sequencer
+xreceivers vdd_clock 0 clk en chop_en clk_rx en_rx p1 p1b p2 p2b pz pzb q1 q1b q2 q2b gopowersense_clock
+xdut vdd 0 clk_rx en_rx bias_en chop_en reset boost ready gopowersense_sequencer
+
+* wire loads as in the macro
+cw_clk clk 0 20f
+cw_en en 0 20f
+cw_clk_rx clk_rx 0 20f
+cw_en_rx en_rx 0 30f
+
+* phases into the core and output chopper
+cp1 p1 0 30f
+cp1b p1b 0 30f
+cp2 p2 0 30f
+cp2b p2b 0 30f
+cpz pz 0 30f
+cpzb pzb 0 30f
+cq1 q1 0 20f
+cq1b q1b 0 20f
+cq2 q2 0 20f
+cq2b q2b 0 20f
 
 * control inputs of the analog blocks
 cbias bias_en 0 20f
@@ -27,7 +52,7 @@ cready ready 0 20f
 
 .control
 set num_threads=1
-save v(clk) v(en) v(bias_en) v(chop_en) v(reset) v(boost) v(ready) i(vsup)
+save v(clk) v(en) v(bias_en) v(chop_en) v(reset) v(boost) v(ready) i(vsup) i(vclock_supply)
 tran 20n 2700u 0 1u
 
 let half = 0.5 * vdd
@@ -87,7 +112,10 @@ echo "reset_fall_while_chopping = $&reset_fall_while_chopping"
 
 * supply current with EN low and CLK running, whole clock periods
 meas tran i_off avg i(vsup) from=2550u to=2700u
+meas tran i_off_clock avg i(vclock_supply) from=2550u to=2700u
 let i_off_na = -i_off * 1e9
+let i_off_clock_na = -i_off_clock * 1e9
 echo "i_off_na = $&i_off_na"
+echo "i_off_clock_na = $&i_off_clock_na"
 .endc
 .end
