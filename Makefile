@@ -23,11 +23,11 @@ $(SEQUENCER): rtl/gopowersense_sequencer.sv synth/sequencer.ys scripts/sequencer
 
 typ: $(SEQUENCER)
 	signoff sim $(CONFIG) typ --corner tt_027C_1v80 --out build/typ | tee build/typ.log
-	$(PYTHON) scripts/plot_run.py typ build/typ
+	$(PYTHON) scripts/plot_run.py typ build/typ --run build/typ/spec/typ/tt_027C_1v80
 
 wake: $(SEQUENCER)
 	signoff sim $(CONFIG) wake --corner tt_027C_1v80 --out build/wake | tee build/wake.log
-	$(PYTHON) scripts/plot_run.py wake build/wake
+	$(PYTHON) scripts/plot_run.py wake build/wake --run build/wake/spec/wake/tt_027C_1v80
 
 corners: $(SEQUENCER)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --out build/corners | tee build/corners.log

@@ -135,8 +135,9 @@ Their failing cases are figures of those runs and of that calculation.
        start-up figure read 3554 us against 300 us.
      - moderate
      - Start-up judged on whole-chopper-period averages of the common mode, with the kick's peak printed.
-       The edge that makes the kick was found by holding each chopper in turn. Two attempts to reduce it in
-       the circuit are recorded in doc/failures.rst.
+       The edge that makes the kick was found by holding each chopper in turn, and about half of it came from
+       the V-to-I's input. The rebuilt V-to-I brings it from 17.6 to 10.3 mV at ff (core_edges); two other
+       attempts are recorded in doc/failures.rst.
      - core_edges (each chopper held in turn). Row startup, with cm_spike_mv printed by the wake bench.
    * - F4
      - Filter corner. The normal-mode corner was 190 Hz at tt and 121 to 263 Hz over the corners against a
@@ -145,8 +146,8 @@ Their failing cases are figures of those runs and of that calculation.
      - Itau from IREF by a ratio of matched units, one master unit identical to the filter units, and the
        16:1 of boost made on the feed side by sixteen equal devices. Designed and measured on the block
        benches, but not in the macro yet, because its master loop rings in the analog chain (doc/failures.rst).
-     - corner_filter prints fc_normal_hz and fc_boost_hz at each corner, and the wake bench prints
-       fc_normal_hz. Open in signoff/pending as filter_corner.
+     - corner_filter prints fc_normal_hz and fc_boost_hz at each corner. Open in signoff/pending as
+       filter_corner.
    * - F5
      - Gain read in the wrong mode. The gain bench read the output in SETTLE, with the filter boosted.
      - moderate

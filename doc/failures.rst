@@ -255,6 +255,18 @@ OTA common-mode spikes at ff
    thought to come from the input switches' charge injection and the OTA's slew after each edge, which has
    not been checked by a run. Not fixed yet. First recorded attempt.
 
+Settled value after READY at ff
+   The decay fit of the whole-period averages after READY left 0.241 mV rms at ff_070C_1v98 (wake) and
+   0.315 mV in the gain bench, against the 0.1 mV that a final value good to 0.2 mV allows, so the wake,
+   startup, function, gain_low and gain_high rows gave no value at ff (the clean-clone run of .ci/run). The
+   output dips by about 1.6 mV within 0.2 ms of the boost release and recovers, a faster pole than the
+   filter's, and one exponential from READY cannot follow both. The fit now starts with the first whole
+   period 0.2 ms after READY; on the same waveforms it leaves 0.021 mV at ff, 0.028 mV at ss and 0.022 mV
+   at tt (scripts/wake_figures.py on that run's wake.txt). At tt the output still creeps up by 0.9 mV
+   between 1.1 and 3.6 ms, so the fitted time constant reads 3.0 ms there, and the gain bench, whose runs
+   end 1.15 ms after READY, extrapolates its settled values to slopes of 20.61 and 20.78 V/V against
+   20.28 and 20.29 V/V from a fit that starts at READY. The creep has not been traced to a block yet.
+
 Block runner flagged every V-to-I run
    scripts/run_block.py treated any log line containing "error" as a failure, and vtoi_gm prints
    gm_error_pct, so every run of that bench was reported as failed. The runner now matches "error" as a
@@ -288,6 +300,8 @@ Common-mode kick at the chopper edges
    about half of the kick comes from the V-to-I's input, whose large gates are swapped between the OTA
    outputs at every edge.
 
-   Start-up is now judged on whole-chopper-period averages of the common mode, as every chopped figure is,
-   and the wake bench prints the kick's peak over the last four periods as cm_spike_mv. The kick itself is
-   not reduced in the circuit after two attempts.
+   The V-to-I as rebuilt for the offset budget (see the back-end offset note) brought the kick down: with it
+   core_edges gives 10.3 mV at ff and 9.1 mV at tt with both choppers running (17.6 and 13.0 mV before), and
+   25.7 and 25.4 mV with the output chopper held. Start-up is now judged on whole-chopper-period averages of
+   the common mode, as every chopped figure is, and the wake bench prints the kick's peak over the last four
+   periods as cm_spike_mv.

@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# an echoed figure, or a meas line that goes on with at=, from= and to=
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+\S+=.*)?\s*$")
 
 # block, bench, figure, lowest and highest value at which the block still does its job
 CHECKS = [

@@ -59,7 +59,6 @@ def figures(columns):
         "vout_mv": final * 1e3,
         "step_after_ready_mv": step * 1e3,
         "tau_normal_ms": tau * 1e3,
-        "fc_normal_hz": 1 / (2 * np.pi * tau),
         "fit_rms_mv": rms * 1e3,
         "iref_min_v": float(pin.min()),
         "iref_max_v": float(pin.max()),

@@ -117,9 +117,15 @@ def fit_ramp(time, vin, vout, start, taus=None):
     return coefficients[0], tau, rms
 
 
-def final_after_ready(time, vout, t_ready, rms_limit):
-    """Settled value of vout from a decay fit to its whole-period averages after READY: final, step, tau, rms."""
-    middles, averages = period_averages(time, vout, np.ceil(t_ready / CHOPPER_PERIOD) * CHOPPER_PERIOD, time[-1])
+# The boost release at READY moves the filter master for about this long, a faster pole than the filter's,
+# so the one-pole fit of the settled value starts after it.
+RELEASE_SKIP = 200e-6
+
+
+def final_after_ready(time, vout, t_ready, rms_limit, skip=RELEASE_SKIP):
+    """Settled value of vout from a decay fit to its whole-period averages from `skip` after READY: final, step, tau, rms."""
+    start = np.ceil((t_ready + skip) / CHOPPER_PERIOD) * CHOPPER_PERIOD
+    middles, averages = period_averages(time, vout, start, time[-1])
     final, step, tau, rms = fit_decay(middles, averages, t_ready)
     if rms > rms_limit:
         raise WaveformError(f"the decay fit leaves {rms * 1e3:.3f} mV rms, more than {rms_limit * 1e3:g} mV")

@@ -39,6 +39,11 @@ def test_the_last_printed_value_counts(tmp_path):
     assert crossings_table.rows(tmp_path, ["a"], CHECKS[:1])[0][4]
 
 
+def test_a_meas_line_gives_its_value(tmp_path):
+    log(tmp_path, "vtoi_gm", "a", "gm_error_pct        =  -2.5e+00 at=  1.0e-04\n")
+    assert crossings_table.rows(tmp_path, ["a"], CHECKS[:1])[0][3] == pytest.approx(-2.5)
+
+
 def test_no_run_folder_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         crossings_table.main([str(tmp_path)])

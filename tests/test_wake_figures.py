@@ -70,6 +70,16 @@ def test_common_mode_that_never_starts_fails():
         wake_figures.figures(columns)
 
 
+def test_a_fast_release_transient_does_not_bend_the_final_value():
+    # a 1.6 mV dip that recovers in 50 us after READY, on top of the slow decay
+    columns = wake()
+    time = columns["time"]
+    after = time >= 0.999e-3 + T_EN
+    columns["vout"] = columns["vout"] - np.where(after, 1.6e-3 * np.exp(-(time - 0.999e-3 - T_EN) / 50e-6), 0.0)
+    found = wake_figures.figures(columns)
+    assert found["vout_mv"] == pytest.approx(200.0, abs=0.2)
+
+
 def test_a_late_read_final_value_is_not_used():
     # a final value read at the end of a short run would pass this case; the fit must not
     found = wake_figures.figures(wake(stop=3.0e-3))

@@ -7,7 +7,8 @@ from an always-on 1.8 V island.
 A capacitively coupled chopper front end sets the gain and removes its own offset and flicker noise. A current-mode
 back end converts the demodulated signal to current, removes the chopper ripple in a matched pair of translinear
 low-pass filters and turns the two filter currents back into a differential voltage. A synthesized sequencer brings
-the macro from power-down to READY in a fixed order.
+the macro from power-down to READY in a fixed order. CLK and EN reach it through Schmitt-trigger receivers in the
+clock block, so the kit's cells see edges of 0.6 ns or less where the pins have 10 ns edges (clock_receivers).
 
 ```
           +-------------- Cf, pseudo-R, reset ---------------+
@@ -38,35 +39,44 @@ EN  ---------- sequencer --- bias_en, chop_en, reset, boost --- bias mirror <---
 
 Every figure below comes from the schematic (hand-written SPICE leaves, the sequencer on the kit's
 transistor-level cells, estimated wire loads). The core is not drawn yet, so no figure comes from an extracted
-layout. All figures are from one whole run of `signoff run signoff/gopowersense.toml` at the three corners
-(tt_027C_1v80, ss_000C_1v62 at 1.62 V and 0 C, ff_070C_1v98 at 1.98 V and 70 C).
+layout. The figures are from one whole run of `signoff run signoff/gopowersense.toml` by .ci/run in a clean
+clone, at the three corners (tt_027C_1v80, ss_000C_1v62 at 1.62 V and 0 C with high resistance and
+capacitance, ff_070C_1v98 at 1.98 V and 70 C with low resistance and capacitance). The wake and gain figures
+were then recomputed by scripts/wake_figures.py and scripts/gain_figures.py from that run's waveforms, after
+the settled-value fit was moved to start 0.2 ms after READY (doc/failures.rst).
 
 | row | limit | tt_027C_1v80 | worst over the corners | status |
 |---|---|---|---|---|
-| offset (10 seeds a corner) | -250 to 250 uV | -62 to +145 uV | +186 uV (ss, seed 8); 3 ff seeds give no value | pending |
-| gain_low, gain_high | 18 to 22 V/V | 20.10 V/V | 19.99 and 20.17 V/V (ss, ff) | met |
-| ripple | at most 400 uVpp | 100 uVpp | 127 uVpp (ss) | met |
+| offset (10 seeds a corner) | -250 to 250 uV | -106.7 to +59.8 uV | -121.2 uV (ss); every seed gives a value | met |
+| gain_low, gain_high | 18 to 22 V/V | 20.61 and 20.78 V/V | 20.15 and 20.78 V/V (ff, tt) | met |
+| ripple | at most 400 uVpp | 25.4 uVpp | 38.8 uVpp (ss) | met |
 | noise at 20 kHz | at most 150 nV/rtHz | 82.3 nV/rtHz | 89.4 nV/rtHz (ff) | met |
-| power | at most 16 uW | 14.4 uW | tt only | met |
-| powerdown | at most 20 nA | 4.1 nA | tt only | met |
-| powerdown_hot (stretch) | at most 200 nA | | 10.4 nA (ff) | met |
-| wake | at most 2 ms | 1.22 ms | 1.44 ms (ss) | met |
-| startup | at most 300 us | 230 us | 3554 us (ff) | pending |
-| function | 180 to 220 mV | 201.3 mV | 200.4 to 202.0 mV | met |
-| function_typical | 18 to 22 V/V | 19.94 V/V | tt only | met |
-| phase_margin | at least 45 deg | 58.2 deg | 56.9 deg (ff) | met |
-| phase_margin_common | at least 45 deg | 73.3 deg | 67.8 deg (ff) | met |
+| power | at most 16 uW | 14.7 uW | tt only | met |
+| powerdown | at most 20 nA | 8.8 nA | tt only, the larger of cold (6.5 nA) and after a wake | met |
+| powerdown_hot (stretch) | at most 200 nA | | 11.8 nA (ff) | met |
+| wake | at most 2 ms | 1.18 ms | 1.18 ms (tt) | met |
+| startup | at most 300 us | 200 us | 200 us, on whole-period averages | met |
+| function | 180 to 220 mV | 203.7 mV | 201.98 to 203.7 mV | met |
+| function_typical | 18 to 22 V/V | 20.00 V/V | tt only | met |
+| phase_margin | at least 45 deg | 86.6 deg | 85.5 deg (ff) | met |
+| phase_margin_common | at least 45 deg | 75.9 deg | 75.4 deg (ss) | met |
+| core_gain (core alone) | 18 to 22 V/V | 19.72 V/V | 19.69 V/V (ff), schematic only | pending layout |
 | model_gain, linearity | | | | not built |
 | sequencer_bench, sequencer_reset | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | not built |
+
+The offset's shares over the same 30 runs: the front end lies within 0.2 uV, the V-to-I's share has 35.8,
+40.7 and 30.9 uV sigma and the filters' share (loads and output mirrors included) 20.0, 23.3 and 15.9 uV sigma
+at tt, ss and ff. READY rises 1029.0 us after EN in every seed. The OTA output common mode kicks by up to
+19.8 mV at the chopper edges (cm_spike_mv, ff), and the boosted gain read before READY is 20.14 to 20.30 V/V.
 
 ![typical ramp](doc/plots/typ.png)
 
 ![wake at +10 mV](doc/plots/wake.png)
 
 The two plots are drawn by scripts/plot_run.py, the script behind `make typ` and `make wake`, from the
-tt_027C_1v80 typ and wake runs of the whole signoff run, on the schematic. The output lags the ramp by the
-normal-mode filter time constant (0.73 ms in the fit), and its slope is 19.94 V/V.
+tt_027C_1v80 typ and wake runs of the same clean-clone run, on the schematic. The output lags the ramp by about
+one time constant of the output's settling (0.96 ms in the fit), and its slope is 20.00 V/V.
 
 signoff/pending gives the reason for every open row. The failures met on the way, with their figures before
 and after, are in doc/failures.rst, and the design review's faults with the runs that cover them in
@@ -75,17 +85,23 @@ doc/design_review.rst.
 ## Use
 
 ```
-make typ     # the whole macro at typical: ramp from -10 to +10 mV after READY, build/typ/typ.csv and typ.png
-make test    # pytest of the measurement code, then signoff run signoff/gopowersense.toml
+make typ        # the whole macro at typical: ramp from -10 to +10 mV after READY, build/typ/typ.csv and typ.png
+make test       # pytest of the measurement code, then signoff run on both configurations in signoff/
+make mc         # the offset bench on 30 seeds a corner, mean and sigma of the offset and its shares
 ```
 
-`make wake` plots READY and the output settling after EN, `make blocks` runs every block testbench in
-benches/blocks at the three corners, `make corners` and `make mc` rerun the whole-macro benches at the corners and
-the offset's ten mismatch seeds.
+`make wake` plots READY and the output settling after EN. `make blocks` runs every block testbench at the three
+corners through `signoff sim`. `make corners` reruns the whole-macro benches at the corners, the offset with its
+ten seeds. `make crossings` runs each block's shortest testbench at the corners that the specification's ranges
+allow beyond the three signed off (fast and hot at 1.62 V, slow and cold with low resistance and capacitance,
+fast and hot with high resistance and capacitance) from crossings/gopowersense_crossings.toml, and writes
+doc/crossings.rst.
 
-The design is signed off by `signoff`, the sign-off command installed on this machine. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which
-holds every row not yet met with its figure and every part not built yet.
+The design is signed off by `signoff`, the sign-off command installed on this machine, on two configurations:
+signoff/gopowersense.toml holds every row of the macro, and signoff/gopowersense_core.toml the drawn core with
+its one row, core_gain. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, which holds every row not yet met with its figure and every part not built
+yet.
 
 ## Tools
 
@@ -99,20 +115,23 @@ holds every row not yet met with its figure and every part not built yet.
 
 The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `make all` and `make test`.
 
-## Bench CPU time
+## Bench time
 
-CPU seconds of each bench in the whole run of `signoff run`, summed over its corners and seeds (one ngspice
-thread a run). signoff runs up to eight at once, and the whole run took 19.7 minutes of wall time.
+Wall seconds of each bench in the clean-clone run of .ci/run, from the run folders' file times, summed over its
+corners and seeds. signoff ran up to eight ngspice runs at once with one thread each, while a 30-seed offset run
+at the lowest priority used what was left of the eight cores. The whole run of .ci/run took 2762 s (46 min),
+longer than the 30 minutes aimed at, mostly because every whole-macro deck now runs with a tighter charge
+tolerance and the gain bench reads each input point after READY.
 
-| bench | runs | CPU time (s) | longest run (s) |
+| bench | runs | wall time (s) | longest run (s) |
 |---|---|---|---|
-| offset | 30 | 3851 | 163 |
-| wake | 3 | 1146 | 395 |
-| gain | 3 | 1091 | 368 |
-| typ | 1 | 514 | 514 |
-| ripple | 3 | 509 | 177 |
-| power | 1 | 121 | 121 |
-| powerdown | 2 | 72 | 43 |
-| stability | 3 | 8 | 3 |
-| noise | 3 | 5 | 2 |
-| total | 49 | 7318 | |
+| offset | 30 | 10744 | 1035 |
+| gain | 3 | 3735 | 1315 |
+| wake | 3 | 1826 | 635 |
+| ripple | 3 | 997 | 352 |
+| typ | 1 | 851 | 851 |
+| powerdown | 2 | 738 | 383 |
+| power | 1 | 280 | 280 |
+| stability | 3 | 11 | 4 |
+| noise | 3 | 10 | 4 |
+| core (gopowersense_core.toml) | 3 | under 10 | under 10 |
