@@ -2,8 +2,10 @@ Design failures
 ===============
 
 Each note gives what failed, its cause, its fix, and the figure before and after. Every figure comes from the
-schematic (no layout exists yet). Block figures are from the block testbenches in benches/blocks, run with the
-project's own block runner in the notes before the edge common-mode note and with ``signoff sim`` from there on.
+schematic (no layout exists yet). Block figures are from the block testbenches in benches/blocks. The notes on
+the back-end offset spread, the filter corner, the count bit's cause, the receivers, the common-mode kick and
+the settled value after READY ran them with ``signoff sim``, the older notes with the project's former block
+runner.
 Whole-macro figures are from ``signoff sim`` of the named bench or, where a note says so, from the whole
 ``signoff run``.
 
@@ -127,6 +129,9 @@ Back-end offset spread
    10 seeds gave -93.1 to +105.5 uV, mean -10.3 and sigma 69.2 uV (offset, in a copy of the project with the
    other blocks as committed before). Still open: the V-to-I share above its budget, 2 uV of margin at ss on
    the back-end chain, and the V-to-I's 2.2 uA against its 1.3 uA budget, which its copy-and-turn output sets.
+   In the whole macro (``make mc``, 30 seeds a corner) the offset has mean and sigma of 0.4 and 54.9 uV at tt
+   and 1.0 and 63.6 uV at ss, so |mean| plus 3 sigma is 165 and 192 uV against the 230 uV target, before 125
+   and 145 uV of sigma on another draw. The 30-seed run at ff has not been made.
 
 Back-end polarity
    The back-end chain first read -0.995 V/V because OUTP was wired to the filter fed by ioutn, while the filter

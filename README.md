@@ -65,7 +65,9 @@ the settled-value fit was moved to start 0.2 ms after READY (doc/failures.rst).
 | sequencer_bench, sequencer_reset | | | | not built |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | not built |
 
-The offset's shares over the same 30 runs: the front end lies within 0.2 uV, the V-to-I's share has 35.8,
+On 30 seeds a corner (`make mc`, run at tt and ss only) the offset has mean and sigma of 0.4 and 54.9 uV at
+tt and 1.0 and 63.6 uV at ss, so |mean| plus 3 sigma is 165 and 192 uV; ff has only the ten seeds above. The
+offset's shares over the 30 runs of the signoff run: the front end lies within 0.2 uV, the V-to-I's share has 35.8,
 40.7 and 30.9 uV sigma and the filters' share (loads and output mirrors included) 20.0, 23.3 and 15.9 uV sigma
 at tt, ss and ff. READY rises 1029.0 us after EN in every seed. The OTA output common mode kicks by up to
 19.8 mV at the chopper edges (cm_spike_mv, ff), and the boosted gain read before READY is 20.14 to 20.30 V/V.
