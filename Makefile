@@ -8,51 +8,63 @@ CROSSING_BENCHES := core_headroom core_chop vtoi_gm filter_af bias_currents cloc
 BLOCKS := core_chop core_headroom core_loop core_noise core_edges clock_phases sequencer_wake \
   clock_receivers bias_currents corner_filter vtoi_gm filter_af backend_chain backend_wake backend_notch
 SEQUENCER := build/spice/gopowersense_sequencer.spice
+GDS := build/gds/gopowersense_core.gds
 PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all typ wake corners mc blocks crossings test layout model datasheet clean
+.PHONY: all gds typ wake corners mc blocks crossings test layout model datasheet clean
 
-all: $(SEQUENCER)
+all: $(SEQUENCER) $(GDS)
+
+gds: $(GDS)
+
+$(GDS): layout/gopowersense_core.py
+	mkdir -p build/gds
+	$(PYTHON) layout/gopowersense_core.py $@
 
 $(SEQUENCER): rtl/gopowersense_sequencer.sv synth/sequencer.ys scripts/sequencer_spice.py
 	mkdir -p build/sequencer build/spice
 	TMPDIR=/tmp yosys -q -s synth/sequencer.ys
 	$(PYTHON) scripts/sequencer_spice.py build/sequencer/gopowersense_sequencer.v $@
 
-typ: $(SEQUENCER)
+typ: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) typ --corner tt_027C_1v80 --out build/typ | tee build/typ.log
 	$(PYTHON) scripts/plot_run.py typ build/typ --run build/typ/spec/typ/tt_027C_1v80
 
-wake: $(SEQUENCER)
+wake: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) wake --corner tt_027C_1v80 --out build/wake | tee build/wake.log
 	$(PYTHON) scripts/plot_run.py wake build/wake --run build/wake/spec/wake/tt_027C_1v80
 
-corners: $(SEQUENCER)
+corners: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --out build/corners | tee build/corners.log
 
 # 30 seeds a corner of the default draw, judged by mean and sigma
-mc: $(SEQUENCER)
+mc: $(SEQUENCER) $(GDS)
 	for corner in $(subst $(comma), ,$(CORNERS)); do \
 	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out build/mc/$$corner | tee build/mc.$$corner.log; \
 	done
 	$(PYTHON) scripts/mc_summary.py build/mc/* | tee build/mc/summary.txt
 
-blocks: $(SEQUENCER)
+blocks: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --out build/blocks | tee build/blocks.log
 
 # each block's shortest bench at the corners that the ranges allow beyond the three signed off
-crossings: $(SEQUENCER)
+crossings: $(SEQUENCER) $(GDS)
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py build/crossings > doc/crossings.rst
 
 # both halves always run; the target fails if either fails
-test: $(SEQUENCER)
+test: $(SEQUENCER) $(GDS)
 	status=0; $(PYTHON) -m pytest -q tests || status=1; \
 	for config in $(CONFIG) $(CORE_CONFIG); do signoff run $$config || status=1; done; exit $$status
 
-layout model datasheet:
+# the core's own configuration (DRC, LVS, extraction, core_gain) and the picture of its layout
+layout: $(GDS)
+	signoff run $(CORE_CONFIG) | tee build/layout.log
+	$(PYTHON) scripts/layout_png.py $(GDS) doc/plots/core_layout.png
+
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
