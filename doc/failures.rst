@@ -1,13 +1,13 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause, its fix, and the figure before and after. Every figure comes from the
-schematic (no layout exists yet). Block figures are from the block testbenches in benches/blocks. The notes on
-the back-end offset spread, the filter corner, the count bit's cause, the receivers, the common-mode kick and
-the settled value after READY ran them with ``signoff sim``, the older notes with the project's former block
-runner.
-Whole-macro figures are from ``signoff sim`` of the named bench or, where a note says so, from the whole
-``signoff run``.
+Each note gives what failed, its cause, its fix, and the figure before and after. Unless a note says
+otherwise, a figure comes from the schematic. Block figures are from the block testbenches in benches/blocks.
+The notes on the back-end offset spread, the filter corner, the count bit's cause, the receivers, the
+common-mode kick and the settled value after READY ran them with ``signoff sim``, the older notes with the
+project's former block runner. Whole-macro figures are from ``signoff sim`` of the named bench or, where a
+note says so, from the whole ``signoff run``. The layout notes come from ``signoff run`` of
+signoff/gopowersense_core.toml on the GDS that layout/gopowersense_core.py writes.
 
 Core
 ----
@@ -310,3 +310,15 @@ Common-mode kick at the chopper edges
    25.7 and 25.4 mV with the output chopper held. Start-up is now judged on whole-chopper-period averages of
    the common mode, as every chopped figure is, and the wake bench prints the kick's peak over the last four
    periods as cm_spike_mv.
+
+
+Layout
+------
+
+Plate lines too close to the capacitor units
+   The first drawing had 3.0 um between capm units, with the two plate lines of each gap 0.6 um from the
+   capm edges. The kit's KLayout deck passed it, but Magic's full rules found 427 violations of capm.11,
+   which keeps metal3 that is not a unit's own plate 1.34 um from the capm (the KLayout deck checks 0.5 um),
+   and 25 via2 enclosures on metal2 and metal3 pads were short. The gap was widened to 4.5 um, each line
+   now keeps 1.34 um from every capm it does not belong to, and the via2 pads were lengthened. Before, drc
+   failed with 452 errors; after, drc and lvs pass (109 devices and 15 ports match).

@@ -1,10 +1,7 @@
-"""Draw gopowersense_core on sky130A as spice/gopowersense_core.spice has it.
+"""Draw gopowersense_core on sky130A as spice/gopowersense_core.spice has it."""
 
-Run with a Python that has the klayout module:  python3 layout/gopowersense_core.py build/gds/gopowersense_core.gds
-"""
-
+import argparse
 import collections
-import sys
 
 import klayout.db as db
 
@@ -73,8 +70,7 @@ class Layout:
         self.rect(MET2_PIN, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-# device list, in the netlist's order of terminals: regions (sources and drains left to right),
-# gates (one per finger), body
+# a transistor is its diffusion regions from left to right, the gate net of each finger, and its body
 
 Mos = collections.namedtuple("Mos", "name kind w l regions gates body lvt")
 
@@ -484,20 +480,25 @@ def route(chip, channels, riser_x):
     return riser_x + RISER_PITCH * len(risers)
 
 
-def main(path):
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", help="file to write")
+    path = parser.parse_args().gds
+
     chip = Layout("gopowersense_core")
     channels, right, y = place_rows(chip, ROWS, 0.0, 0.0)
 
     # channel of the capacitor array, then the array above it
-    cap_nets = ["gp", "gn", "cp", "cn", "outn", "outp", "vss"]
+    cap_nets = ["outn", "outp", "cn", "cp", "gp", "gn", "vss"]
     base = y
     ay = base + 0.4 + TRACK_PITCH * (len(cap_nets) - 1) + 0.3 + 1.0 + 3.0
     straps, cap_right, cap_top = capacitor_array(chip, 2.0, ay)
-    channels.append((base, straps, list(dict.fromkeys(net for net, _, _ in straps))))
+    assert {net for net, _, _ in straps} == set(cap_nets)
+    channels.append((base, straps, cap_nets))
 
     route(chip, channels, max(right, cap_right) + 1.5)
     chip.layout.write(path)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main()

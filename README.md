@@ -84,12 +84,33 @@ signoff/pending gives the reason for every open row. The failures met on the way
 and after, are in doc/failures.rst, and the design review's faults with the runs that cover them in
 doc/design_review.rst.
 
+## Layout
+
+![core layout](doc/plots/core_layout.png)
+
+gopowersense_core is drawn by layout/gopowersense_core.py, a klayout.db script with explicit coordinates, and
+every whole-macro row simulates its extraction (capacitance only). The other leaves are still simulated from
+their schematics, with the estimated wire loads on the nets between blocks. `make layout` writes the GDS, runs
+`signoff run signoff/gopowersense_core.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS with
+Netgen, extraction, and core_gain on the extracted core at the three corners) and draws the picture above.
+
+The core measures 349.7 by 163.5 um, 57,190 um2. The 44 MIM units of 11.03 by 11.03 um (Cin 21 and Cf 1 on
+each side) form a 4 by 11 array in which every row and column is mirror symmetric, inside a ring of 34 dummy
+units whose plates are shorted and tied to VSS. The top plates gather in metal4 lines along the row gaps (gp to
+the left, gn to the right) and the bottom plates in metal3 lines along the column gaps (cp down, cn up), each
+line 1.34 um from every capacitor it does not belong to. The transistors stand in four rows: the folding sinks
+in ABBA halves, the other nmos devices, the OTA tail split around the input pair (16 fingers in AABB BBAA blocks
+with a dummy finger at each end), and the other pmos devices with one well for each body net. Every terminal
+runs straight up in metal1 to its net's metal2 track in the channel above its row, and metal3 risers on the
+right join the channels. Extraction adds 2.63 pF of wiring capacitance.
+
 ## Use
 
 ```
 make typ        # the whole macro at typical: ramp from -10 to +10 mV after READY, build/typ/typ.csv and typ.png
 make test       # pytest of the measurement code, then signoff run on both configurations in signoff/
 make mc         # the offset bench on 30 seeds a corner, mean and sigma of the offset and its shares
+make layout     # the core's GDS, its own signoff run and doc/plots/core_layout.png
 ```
 
 `make wake` plots READY and the output settling after EN. `make blocks` runs every block testbench at the three
@@ -112,7 +133,8 @@ yet.
 | signoff | sign-off of every locked row |
 | ngspice | every simulation |
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
-| Python 3 with numpy, scipy, matplotlib, pytest | measurement scripts, plots and their tests (requirements.txt) |
+| Python 3 with numpy, scipy, matplotlib, pytest, klayout | measurement scripts, the layout script, plots and their tests (requirements.txt) |
+| Magic, Netgen, KLayout | DRC, LVS and extraction of the core, run by signoff |
 | GNU make | the targets above |
 
 The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `make all` and `make test`.
