@@ -95,6 +95,29 @@ V-to-I current
    the stage draws 2.17 to 2.20 uA (vtoi_gm), because its reference branch now carries 200 nA so that the
    large mirrors start within START. Not fixed.
 
+V-to-I supply current against its budget
+   The stage draws 2.19, 2.17 and 2.20 uA at tt, ss and ff against 1.3 uA (vtoi_gm). The outputs alone take
+   2 I0 = 0.8 uA from VDD, and they cannot be stacked on the feedback device, because the filter input sits
+   at 0.94 V and the source node at 0.96 V (0.86 V at full scale, tt). The feedback device absorbs
+   dI = 0.2 V / 667 kOhm = 0.30 uA at full scale and idles at I0, since gm = 2/Rdeg fixes the copy gain at
+   1, so the source units carry 2 (0.4 + 0.1) = 1.0 uA. This architecture therefore needs at least 1.8 uA
+   before its turn branches (0.2 uA) and reference. Reaching 1.3 uA needs the resistor and the copy gain
+   both scaled by 4 (8 resistor units, a 1:16 turn mirror at 25 nA, twice the resistor noise current), which
+   the back end's 2 uV of offset margin at ss does not allow. Not tried.
+
+   Three attempts kept one reference unit at 50 nA and switched in three more, at the same current
+   density, until a timer ran out (7 pF of gate discharged by 25 nA, 288 us at ss). Supply 2.04 uA at tt
+   and 2.02 uA at ss, transconductance error 0.55 and 0.19 % (vtoi_gm), so no change there.
+
+   - Extra sinks cut at their foot: the switch emptied their channels into ib and moved pbias by 5 mV, which
+     the 50 nA reference settles only slowly. t_bias 293 us at ss against 163 us before (backend_wake).
+   - Extra sinks cut at their drain: pbias still stepped by 2.3 mV and the outputs rang to 1.5 %. t_bias
+     292 us at ss.
+   - Extra sinks cut at their gate: no operating point at ss (vtoi_gm, backend_wake).
+
+   None was taken. The offset on 30 seeds was not run for any of them, because each failed the start first.
+   Still open: 2.2 uA against 1.3 uA.
+
 Back-end offset spread
    On the back-end chain at ss_000C_1v62 the offset had 174 uV sigma over 30 seeds, 145 uV of it from the
    V-to-I and 51 uV from the filters (backend_chain). Cause: the quarter copy (160 against 640 um2) and the
@@ -197,6 +220,26 @@ Clock idle phase inverted and short gaps
    pz and pzb came out swapped, so q1 was low while idle, and the non-overlap gap was 12 ns. The idle drivers
    were rewired and the delay inverters lengthened to L = 10 um. Gaps 12 ns before, 32 to 67 ns over the three
    corners after (clock_phases).
+
+Idle phase racing the last chopper phase
+   When chop_en fell, pz rose between 1.9 ns before and 0.4 ns after the last phase fell (clock_phases:
+   -1.9 ns at tt, 0.4 ns at ss, -0.4 ns at ff), so the idle switches and a phase overlapped. The idle gate
+   took d1 and d2, which fall by about 0.4 V in 10 ns, while the phase drivers behind them carry 30 fF, so
+   the lightly loaded idle path won the race. A scratch copy with chop_en falling 120 ns after a clock
+   edge, as an asynchronous EN fall can, also let a phase already in its delay line complete after pz.
+   The idle gate is now nor(chop_en, p1, p2) with a weak 0.42/2 um pull-up, each phase driver is a nand of
+   its delay line and the inverse of pz, and the second delay stage is l=11 to make up for the load the
+   idle gate left. After, the gap is 4.7 ns at tt, 11.1 ns at ss and 4.5 ns at ff (clock_phases), and in
+   the asynchronous case the phase stays below 16 mV. i_run rose from 21.6 to 22.5 nA at tt and from 26.1
+   to 27.6 nA at ff. The attempts:
+
+   - nor(chop_en, d1, d2, p1, p2) read 0.2 ns at tt (clock_phases, 1.9 ns in a scratch copy with 50 ps
+     breakpoints). In the asynchronous case pz rose and then p2 rose to 1.8 V. Not kept.
+   - nor(chop_en, p1, p2) with nand phase drivers on pz shortened the gap between the phases from 45.2
+     to 43.4 ns at tt (scratch copy with 50 ps breakpoints), because d1 and d2 lost the idle gate's load.
+     Not kept.
+   - The same with the l=11 second delay stage read 0.2 ns at tt, 2.1 ns at ss and -0.5 ns at ff
+     (clock_phases), a margin smaller than the bench resolves. Not kept. The weak pull-up adds the delay.
 
 Clock leakage at ff, 70 C
    The phase drivers at L = 0.15 um drew 106 nA with chop_en low at ff_070C_1v98. With L = 0.35 um the gated
@@ -322,3 +365,30 @@ Plate lines too close to the capacitor units
    and 25 via2 enclosures on metal2 and metal3 pads were short. The gap was widened to 4.5 um, each line
    now keeps 1.34 um from every capm it does not belong to, and the via2 pads were lengthened. Before, drc
    failed with 452 errors; after, drc and lvs pass (109 devices and 15 ports match).
+
+
+Run time
+--------
+
+Whole-macro runs too slow for a 30-minute CI
+   The clean-clone run of .ci/run took 2222 s before the core was extracted, against 30 minutes. A probe of
+   the offset bench at tt (seeds 1 and 2, ngspice's own analysis time, machine shared) found 66 % of the time
+   in device evaluation of 6064 equations, 45 % of the accepted time points within 12 ns of the 44 clock
+   edges and 36 % at the 200 ns step limit between edges. The extracted core costs at most about 10 % over
+   the schematic. The attempts:
+
+   - A 1 us step limit in the offset bench cut the time points by 30 % and the Newton iterations by 15 %, and
+     moved vos_uv by at most 0.14 uV. At ff_070C_1v98 seeds 4 and 5 then ran over four times longer than
+     seeds 1 to 3 and were stopped without a result. Not taken.
+   - A charge tolerance of 1e-15 cut the iterations by 12 % and the default by 22 %. The default doubles the
+     front-end share of the offset (0.26 to 0.61 uV) and is the cause of the lost count bit above, and 1e-15
+     was not cleared at ff. Not taken.
+   - Fewer breakpoints on the bench's CLK edge (sequencer_wake, one seed at tt and ff). A single 10 ns ramp
+     corrupts the kit flip-flops in simulation even behind the receivers: reset toggles when the pin crosses
+     mid-rail, 8 ns before clk_rx moves, and READY rose 520 us after EN at ff. Five 2 ns steps failed the
+     restart at ff. Ten 1 ns steps passed at both corners and ran 22 % faster than twenty, which is too close
+     to the failing case to trust. Not taken.
+   - KLU took over 460 s against about 180 s for the default solver. Not taken.
+
+   Taken: the offset bench ends 10 us after READY instead of 50 us, about 4 % of its time. CI stays above 30
+   minutes (Bench time in the README).
