@@ -47,11 +47,11 @@ mc: $(SEQUENCER) $(GDS)
 	$(PYTHON) scripts/mc_summary.py build/mc/* | tee build/mc/summary.txt
 
 blocks: $(SEQUENCER) $(GDS)
-	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --out build/blocks | tee build/blocks.log
+	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --schematic --out build/blocks | tee build/blocks.log
 
 # each block's shortest bench at the corners that the ranges allow beyond the three signed off
 crossings: $(SEQUENCER) $(GDS)
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings | tee build/crossings.log
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --schematic --out build/crossings | tee build/crossings.log
 	$(PYTHON) scripts/crossings_table.py build/crossings > doc/crossings.rst
 
 # both halves always run; the target fails if either fails

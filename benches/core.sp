@@ -35,7 +35,7 @@ rp2b p2b_s p2b 1k
 rpz pz_s pz 1k
 rpzb pzb_s pzb 1k
 
-xdut vdd 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib gopowersense_core
+xdut vdd 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib outp outn gopowersense_core
 
 * output chopper's and V-to-I's load
 coutp outp 0 0.25p

@@ -6,10 +6,11 @@ vinp inp_drive 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-let itail_ua = 1e6*abs(@m.xcore.xmtail.msky130_fd_pr__pfet_01v8[id])
-echo "itail_ua = $&itail_ua"
-if abs(itail_ua/2.4 - 1) > 0.1
-  echo "Error: OTA tail current $&itail_ua uA is not within 10 % of 2.4 uA"
+* the analysis describes a biased circuit only if the core draws its 3.5 uA
+let icore_ua = 1e6*i(vcore)
+echo "icore_ua = $&icore_ua"
+if abs(icore_ua/3.5 - 1) > 0.1
+  echo "Error: core supply current $&icore_ua uA is not within 10 % of 3.5 uA"
 end
 
 * input-referred density at the demodulator output, chopper held in phase 1

@@ -3,32 +3,18 @@ loop gain of the OTA's differential and common-mode loops in the analog chain
 .include benches/chain.spice
 vinp inp_drive 0 0
 
-* Each loop is broken by setting one element inside the core to nothing (in the control
-* section) and placing a copy here, behind a probe.
-xcf_p xcore.gp fbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf_n xcore.gn fbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-vprobe_p fbp ota_p dc 0 ac 0
-vprobe_n fbn ota_n dc 0 ac 0
-iprobe_p 0 fbp dc 0 ac 0
-iprobe_n 0 fbn dc 0 ac 0
-xsinkc_p xcore.fp cmx 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xsinkc_n xcore.fn cmx 0 0 sky130_fd_pr__nfet_01v8 w=2.5 l=10 ad=0.725 as=0.725 pd=5.58 ps=5.58
-vprobe_c cmx xcore.cm dc 0 ac 0
-iprobe_c 0 cmx dc 0 ac 0
-
+* Both loops are broken at the probes between the OTA outputs and the core's feedback side (chain.spice),
+* which carries Cf, the pseudo-resistors and the common-mode sense. Opposite injections give the
+* differential loop and equal ones the common-mode loop.
 .control
 set num_threads=1
-alter @m.xcore.xmsinkc_p.msky130_fd_pr__nfet_01v8[m] = 1e-9
-alter @m.xcore.xmsinkc_n.msky130_fd_pr__nfet_01v8[m] = 1e-9
-alter c.xcore.xcf_p.c1 = 1e-21
-alter c.xcore.xcf_n.c1 = 1e-21
 op
 
-* the analysis describes a biased circuit only if the tail carries its 2.4 uA
-let itail_ua = 1e6*abs(@m.xcore.xmtail.msky130_fd_pr__pfet_01v8[id])
-echo "itail_ua = $&itail_ua"
-if abs(itail_ua/2.4 - 1) > 0.1
-  echo "Error: OTA tail current $&itail_ua uA is not within 10 % of 2.4 uA"
+* the analysis describes a biased circuit only if the core draws its 3.5 uA
+let icore_ua = 1e6*i(vcore)
+echo "icore_ua = $&icore_ua"
+if abs(icore_ua/3.5 - 1) > 0.1
+  echo "Error: core supply current $&icore_ua uA is not within 10 % of 3.5 uA"
 end
 
 * voltage then current injection at each probe (Tian's method)
@@ -42,10 +28,13 @@ alter iprobe_n ac = -1
 ac dec 20 10 1g
 alter iprobe_p ac = 0
 alter iprobe_n ac = 0
-alter vprobe_c ac = 1
+alter vprobe_p ac = 1
+alter vprobe_n ac = 1
 ac dec 20 10 1g
-alter vprobe_c ac = 0
-alter iprobe_c ac = 1
+alter vprobe_p ac = 0
+alter vprobe_n ac = 0
+alter iprobe_p ac = 1
+alter iprobe_n ac = 1
 ac dec 20 10 1g
 
 * differential loop
@@ -66,8 +55,8 @@ echo "tau_cl_us = $&tau_cl_us"
 
 * common-mode loop
 setplot ac4
-let s = 1/v(cmx)
-let g = -ac3.v(xcore.cm)*s - (1 - i(vprobe_c))*s
+let s = 1/v(ota_p)
+let g = -ac3.v(ota_p)*s - (1 - i(vprobe_p))*s
 let t_common = g/(s - g)
 let tm = db(t_common)
 let tp = 180/pi*cph(t_common)

@@ -160,20 +160,20 @@ ROWS = [
         mos("xmsw_nn_p", "p", 0.42, 0.15, ["cn", "inn"], "p1b", "vdd"),
         mos("xmsw_pz_p", "p", 0.42, 0.15, ["cp", "inn"], "pzb", "vdd"),
         mos("xmsw_nz_p", "p", 0.42, 0.15, ["cn", "inn"], "pzb", "vdd"),
-        mos("xmc1", "p", 1, 8, ["cs", "cta"], "outp", "cta", lvt=True),
+        mos("xmc1", "p", 1, 8, ["cs", "cta"], "fbp", "cta", lvt=True),
         mos("xmc2", "p", 1, 8, ["cm", "cta"], "ib", "cta", lvt=True),
-        mos("xmc3", "p", 1, 8, ["cs", "ctb"], "outn", "ctb", lvt=True),
+        mos("xmc3", "p", 1, 8, ["cs", "ctb"], "fbn", "ctb", lvt=True),
         mos("xmc4", "p", 1, 8, ["cm", "ctb"], "ib", "ctb", lvt=True),
         mos("xmpr_p1", "p", 0.42, 2, ["prp", "gp"], "prp", "gp"),
-        mos("xmpr_p2", "p", 0.42, 2, ["prp", "outn"], "prp", "outn"),
-        mos("xmrst_p", "p", 1, 0.35, ["outn", "gp"], "rstb", "outn", lvt=True),
+        mos("xmpr_p2", "p", 0.42, 2, ["prp", "fbn"], "prp", "fbn"),
+        mos("xmrst_p", "p", 1, 0.35, ["fbn", "gp"], "rstb", "fbn", lvt=True),
         mos("xmpr_n1", "p", 0.42, 2, ["prn", "gn"], "prn", "gn"),
-        mos("xmpr_n2", "p", 0.42, 2, ["prn", "outp"], "prn", "outp"),
-        mos("xmrst_n", "p", 1, 0.35, ["outp", "gn"], "rstb", "outp", lvt=True),
+        mos("xmpr_n2", "p", 0.42, 2, ["prn", "fbp"], "prn", "fbp"),
+        mos("xmrst_n", "p", 1, 0.35, ["fbp", "gn"], "rstb", "fbp", lvt=True),
     ],
 ]
 
-PORTS = "vdd vss inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib".split()
+PORTS = "vdd vss inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib fbp fbn".split()
 
 
 class Tile:
@@ -418,7 +418,7 @@ def capacitor_array(chip, ax, ay):
     chip.rect(MET2, left_x + 2.0, exit_y - 0.2, left_x + 2.3, f_line[1] + 0.2)
     chip.rect(MET2, g_line[0] - 0.2, g_line[1] - 0.2, right_x + 2.3, g_line[1] + 0.2)
     chip.rect(MET2, right_x + 2.0, exit_y - 0.2, right_x + 2.3, g_line[1] + 0.2)
-    straps += [("outn", left_x + 2.15, exit_y), ("outp", right_x + 2.15, exit_y)]
+    straps += [("fbn", left_x + 2.15, exit_y), ("fbp", right_x + 2.15, exit_y)]
 
     # cn leaves from the left margin's line, cp from its bus under column 6
     cn_x = left_x + 2.91
@@ -489,7 +489,7 @@ def main():
     channels, right, y = place_rows(chip, ROWS, 0.0, 0.0)
 
     # channel of the capacitor array, then the array above it
-    cap_nets = ["outn", "outp", "cn", "cp", "gp", "gn", "vss"]
+    cap_nets = ["fbn", "fbp", "cn", "cp", "gp", "gn", "vss"]
     base = y
     ay = base + 0.4 + TRACK_PITCH * (len(cap_nets) - 1) + 0.3 + 1.0 + 3.0
     straps, cap_right, cap_top = capacitor_array(chip, 2.0, ay)

@@ -10,7 +10,7 @@ xclock vdd vss clk en chop_en clk_rx en_rx p1 p1b p2 p2b pz pzb q1 q1b q2 q2b go
 xbias vdd vss iref en bias_en boost ib_core ib_vtoi ntau gopowersense_bias
 
 * front end
-xcore vdd vss inp inn ota_p ota_n p1 p1b p2 p2b pz pzb reset bias_en ib_core gopowersense_core
+xcore vdd vss inp inn ota_p ota_n p1 p1b p2 p2b pz pzb reset bias_en ib_core ota_p ota_n gopowersense_core
 xdemod vdd vss ota_p ota_n dem_p dem_n q1 q1b q2 q2b gopowersense_output_chopper
 
 * back end

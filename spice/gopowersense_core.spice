@@ -1,7 +1,9 @@
-.subckt gopowersense_core vdd vss inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib
+.subckt gopowersense_core vdd vss inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib fbp fbn
 
 * The core builds its cascode, common-mode and mirror references from its own ib,
 * so the drawn cell needs no other bias line.
+* fbp and fbn carry the feedback network and the common-mode sense. The level above joins them
+* to outp and outn, and a stability bench breaks both loops there.
 
 * control inverters
 * stacked pairs, so a static inverter has two devices off
@@ -74,21 +76,21 @@ xcin_n20 gn cn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcin_n21 gn cn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * feedback capacitors
-xcf_p gp outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xcf_n gn outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcf_p gp fbn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcf_n gn fbp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * reset switches
 * pmos in a well on the output, so no junction on the ota input leaks to a rail and the
 * pseudo-resistors alone set its dc level
-xmrst_p outn rstb gp outn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrst_n outp rstb gn outp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrst_p fbn rstb gp fbn sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrst_n fbp rstb gn fbp sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pseudo-resistors
 * each half is a diode-connected pmos one way and a lateral pnp the other
 xmpr_p1 prp prp gp gp sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpr_p2 prp prp outn outn sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpr_p2 prp prp fbn fbn sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpr_n1 prn prn gn gn sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmpr_n2 prn prn outp outp sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpr_n2 prn prn fbp fbp sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference diode
 * vgs near 0.6 V at 100 nA, so its gate also serves as the common-mode reference
@@ -159,9 +161,9 @@ xmcp_n outn pc ldn vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xmct_a cta pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xmct_b ctb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=10 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 * long pairs keep the loop's unity-gain frequency below the diode pole
-xmc1 cs outp cta cta sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc1 cs fbp cta cta sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc2 cm ib cta cta sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc3 cs outn ctb ctb sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc3 cs fbn ctb ctb sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc4 cm ib ctb ctb sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcs cs cs vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcm cm cm vss vss sky130_fd_pr__nfet_01v8 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -40,7 +40,7 @@ rpzb pzb_s pzb 1k
 rq1 q1_s q1 1k
 rq1b q1b_s q1b 1k
 
-xdut vdd 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib gopowersense_core
+xdut vdd 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib outp outn gopowersense_core
 xoc vdd 0 outp outn demp demn q1 q1b p2 p2b gopowersense_output_chopper
 
 * v-to-i input as load

@@ -54,7 +54,7 @@ rq1b q1b_s q1b 1k
 rq2 q2_s q2 1k
 rq2b q2b_s q2b 1k
 
-xdut vdd 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib gopowersense_core
+xdut vdd 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib outp outn gopowersense_core
 xoc vdd 0 outp outn demp demn q1 q1b q2 q2b gopowersense_output_chopper
 xvtoi vdd 0 demp demn ioutp ioutn en ib_vtoi gopowersense_vtoi
 

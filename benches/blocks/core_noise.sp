@@ -24,7 +24,7 @@ rpzb hi pzb 1k
 rrst 0 rst 1k
 ren hi en 1k
 
-xdut vdd_core 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib gopowersense_core
+xdut vdd_core 0 inp inn outp outn p1 p1b p2 p2b pz pzb rst en ib outp outn gopowersense_core
 
 * next stages
 xoc vdd 0 outp outn demp demn p1 p1b 0 hi gopowersense_output_chopper
