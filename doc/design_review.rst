@@ -95,8 +95,9 @@ review's hand estimates, not results of a run.
      - serious
      - The .noise and loop-gain decks hold the control lines at their RUN levels and instantiate the core,
        the bias block and the output chopper with the V-to-I as load.
-     - benches/noise.sp and benches/stability.sp print the OTA tail current and fail unless it is within
-       10 % of its design value.
+     - benches/noise.sp and benches/stability.sp print the core's supply current and fail unless it is
+       within 10 % of its design value of 3.5 uA (on the extracted core, whose devices have no names to
+       probe).
 
 The first landing on the schematic was reviewed from its netlists, its whole ``signoff run`` and offset runs
 on another draw of 20 seeds a corner (F1 to F8), and the revised plan once more by calculation (R12 and R13).

@@ -241,6 +241,12 @@ Idle phase racing the last chopper phase
    - The same with the l=11 second delay stage read 0.2 ns at tt, 2.1 ns at ss and -0.5 ns at ff
      (clock_phases), a margin smaller than the bench resolves. Not kept. The weak pull-up adds the delay.
 
+   The fix was taken into the macro and then taken out again. In the whole run that followed, the ripple
+   row read 121.0 and 137.8 uVpp at tt and ss against 25.4 and 38.8 uVpp before, and the runs at ff slowed
+   by about four times: powerdown took 1317 s at ff against 321 and 337 s at ss and tt (``signoff sim``), and
+   the ripple run at ff did not finish within signoff's time-out. The clock block is back to its earlier
+   netlist, and the overlap stays open.
+
 Clock leakage at ff, 70 C
    The phase drivers at L = 0.15 um drew 106 nA with chop_en low at ff_070C_1v98. With L = 0.35 um the gated
    current is 0.33 nA (clock_phases).
@@ -366,6 +372,20 @@ Plate lines too close to the capacitor units
    now keeps 1.34 um from every capm it does not belong to, and the via2 pads were lengthened. Before, drc
    failed with 452 errors; after, drc and lvs pass (109 devices and 15 ports match).
 
+
+Loop-gain and noise benches on the extracted core
+   The first whole run with the extracted core gave no value for noise, phase_margin and phase_margin_common
+   at any corner. The stability bench broke each loop by setting elements inside the core to nothing by
+   name (Cf and the common-mode sinks), both benches checked the OTA tail's current by its device name, and
+   the extracted core names its devices X0, X1 and so on in Magic's order. The core now has two more ports,
+   fbp and fbn, which carry Cf, the pseudo-resistors, the reset switches and the common-mode sense. The level
+   above joins them to outp and outn, and the stability bench breaks both loops between them with Tian's
+   probes, opposite injections for the differential loop and equal ones for the common mode. Both benches
+   check the core's own supply current (3.5 uA within 10 %) instead. Before, no value. After, pm_signal_deg
+   is 83.3, 83.9 and 82.7 and pm_common_deg 67.7, 67.2 and 68.2 at tt, ss and ff on the extracted core
+   (``signoff sim``), against 86.4, 87.6 and 85.2 and 68.8, 68.0 and 69.5 on the schematic with the same
+   bench. core_gain fell from 19.13 to 19.21 V/V to 18.89 to 19.02 V/V, because each output now runs to the
+   level above twice.
 
 Run time
 --------
