@@ -241,11 +241,14 @@ Idle phase racing the last chopper phase
    - The same with the l=11 second delay stage read 0.2 ns at tt, 2.1 ns at ss and -0.5 ns at ff
      (clock_phases), a margin smaller than the bench resolves. Not kept. The weak pull-up adds the delay.
 
-   The fix was taken into the macro and then taken out again. In the whole run that followed, the ripple
-   row read 121.0 and 137.8 uVpp at tt and ss against 25.4 and 38.8 uVpp before, and the runs at ff slowed
-   by about four times: powerdown took 1317 s at ff against 321 and 337 s at ss and tt (``signoff sim``), and
-   the ripple run at ff did not finish within signoff's time-out. The clock block is back to its earlier
-   netlist, and the overlap stays open.
+   The fix was taken into the macro and then taken out again, on a wrong attribution. The whole run that
+   followed read the ripple row at 121.0 and 137.8 uVpp at tt and ss against 25.4 and 38.8 uVpp before,
+   powerdown took 1317 s at ff against 321 and 337 s at ss and tt (``signoff sim``), and the ripple run at ff
+   stopped after about 29 minutes without a figure. The next whole run, with the earlier clock netlist,
+   read the ripple at 120.8, 138.0 and 86.1 uVpp and again ran some ff seeds of the offset bench for 15 to 24
+   minutes, so the rise in ripple and the slow ff runs come with the extracted core, not with this fix. Only
+   the unfinished ripple run at ff is left against it. The clock block keeps its earlier netlist until both
+   are compared on the same core, and the overlap stays open.
 
 Clock leakage at ff, 70 C
    The phase drivers at L = 0.15 um drew 106 nA with chop_en low at ff_070C_1v98. With L = 0.35 um the gated
@@ -386,6 +389,12 @@ Loop-gain and noise benches on the extracted core
    (``signoff sim``), against 86.4, 87.6 and 85.2 and 68.8, 68.0 and 69.5 on the schematic with the same
    bench. core_gain fell from 19.13 to 19.21 V/V to 18.89 to 19.02 V/V, because each output now runs to the
    level above twice.
+
+Ripple with the extracted core
+   The ripple row read 25.4 and 38.8 uVpp at tt and ss on the schematic and reads 120.8, 138.0 and 86.1 uVpp
+   at tt, ss and ff with the extracted core (whole run of .ci/run), within the 400 uVpp limit. The extraction
+   loads the two sides unequally, for example 67 fF from cp to gp against 45 fF from cn to gn, which is a
+   likely cause that has not been checked. Not mended.
 
 Run time
 --------

@@ -37,48 +37,51 @@ EN  ---------- sequencer --- bias_en, chop_en, reset, boost --- bias mirror <---
 
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE leaves, the sequencer on the kit's
-transistor-level cells, estimated wire loads). The core is not drawn yet, so no figure comes from an extracted
-layout. The figures are from one whole run of `signoff run signoff/gopowersense.toml` by .ci/run in a clean
-clone, at the three corners (tt_027C_1v80, ss_000C_1v62 at 1.62 V and 0 C with high resistance and
-capacitance, ff_070C_1v98 at 1.98 V and 70 C with low resistance and capacitance). The wake and gain figures
-were then recomputed by scripts/wake_figures.py and scripts/gain_figures.py from that run's waveforms, after
-the settled-value fit was moved to start 0.2 ms after READY (doc/failures.rst).
+The figures below come from one whole run of `signoff run signoff/gopowersense.toml` and
+`signoff run signoff/gopowersense_core.toml` by .ci/run in a clean clone, at the three corners (tt_027C_1v80,
+ss_000C_1v62 at 1.62 V and 0 C with high resistance and capacitance, ff_070C_1v98 at 1.98 V and 70 C with low
+resistance and capacitance). Every row simulates the extracted core (layout/gopowersense_core.py, capacitance
+only). The other leaves are their schematics with estimated wire loads on the nets between blocks, and the
+sequencer is the netlist that Yosys maps onto the kit's sky130_fd_sc_hd cells, simulated on their
+transistor-level models.
 
-| row | limit | tt_027C_1v80 | worst over the corners | status |
-|---|---|---|---|---|
-| offset (10 seeds a corner) | -250 to 250 uV | -106.7 to +59.8 uV | -121.2 uV (ss); every seed gives a value | met |
-| gain_low, gain_high | 18 to 22 V/V | 20.61 and 20.78 V/V | 20.15 and 20.78 V/V (ff, tt) | met |
-| ripple | at most 400 uVpp | 25.4 uVpp | 38.8 uVpp (ss) | met |
-| noise at 20 kHz | at most 150 nV/rtHz | 82.3 nV/rtHz | 89.4 nV/rtHz (ff) | met |
-| power | at most 16 uW | 14.7 uW | tt only | met |
-| powerdown | at most 20 nA | 8.8 nA | tt only, the larger of cold (6.5 nA) and after a wake | met |
-| powerdown_hot (stretch) | at most 200 nA | | 11.8 nA (ff) | met |
-| wake | at most 2 ms | 1.18 ms | 1.18 ms (tt) | met |
-| startup | at most 300 us | 200 us | 200 us, on whole-period averages | met |
-| function | 180 to 220 mV | 203.7 mV | 201.98 to 203.7 mV | met |
-| function_typical | 18 to 22 V/V | 20.00 V/V | tt only | met |
-| phase_margin | at least 45 deg | 86.6 deg | 85.5 deg (ff) | met |
-| phase_margin_common | at least 45 deg | 75.9 deg | 75.4 deg (ss) | met |
-| core_gain (core alone) | 18 to 22 V/V | 19.72 V/V | 19.69 V/V (ff), schematic only | pending layout |
-| model_gain, linearity | | | | not built |
-| sequencer_bench, sequencer_reset | | | | not built |
-| flow_violations, flow_slack_slow, flow_slack_fast | | | | not built |
+| row | limit | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 | status |
+|---|---|---|---|---|---|
+| offset (10 seeds a corner) | -250 to 250 uV | -51.4 to +159.3 uV | -62.5 to +181.2 uV | -43.3 to +134.1 uV | met |
+| gain_low, gain_high | 18 to 22 V/V | 19.67 and 19.79 V/V | no value | no value | runs stopped at 30 minutes |
+| ripple | at most 400 uVpp | 120.8 uVpp | 138.0 uVpp | 86.1 uVpp | met |
+| noise at 20 kHz | at most 150 nV/rtHz | 83.8 nV/rtHz | 78.9 nV/rtHz | 91.5 nV/rtHz | met |
+| power | at most 16 uW | 14.7 uW | | | met (tt only) |
+| powerdown | at most 20 nA | 8.9 nA | | | met (tt only) |
+| powerdown_hot (stretch) | at most 200 nA | | | 11.9 nA | met |
+| wake | at most 2 ms | 1.20 ms | 1.20 ms | 1.25 ms | met |
+| startup | at most 300 us | 200 us | 200 us | 200 us | met |
+| function | 180 to 220 mV | 195.9 mV | 195.2 mV | 193.1 mV | met |
+| function_typical | 18 to 22 V/V | 19.32 V/V | | | met (tt only) |
+| phase_margin | at least 45 deg | 83.3 deg | 83.9 deg | 82.7 deg | met |
+| phase_margin_common | at least 45 deg | 67.7 deg | 67.2 deg | 68.2 deg | met |
+| core_gain (core alone, gopowersense_core.toml) | 18 to 22 V/V | 18.99 V/V | 19.02 V/V | 18.89 V/V | met |
+| model_gain, linearity | | | | | not built |
+| sequencer_bench, sequencer_reset | | | | | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
 
-On 30 seeds a corner (`make mc`, run at tt and ss only) the offset has mean and sigma of 0.4 and 54.9 uV at
-tt and 1.0 and 63.6 uV at ss, so |mean| plus 3 sigma is 165 and 192 uV; ff has only the ten seeds above. The
-offset's shares over the 30 runs of the signoff run: the front end lies within 0.2 uV, the V-to-I's share has 35.8,
-40.7 and 30.9 uV sigma and the filters' share (loads and output mirrors included) 20.0, 23.3 and 15.9 uV sigma
-at tt, ss and ff. READY rises 1029.0 us after EN in every seed. The OTA output common mode kicks by up to
-19.8 mV at the chopper edges (cm_spike_mv, ff), and the boosted gain read before READY is 20.14 to 20.30 V/V.
+Every figure in the table is from the extracted core. The gain runs at ss and ff were stopped by signoff's default limit of
+30 minutes a run, with one and two of their three wakes written. Each whole-macro bench now has a `minutes`
+limit of 60 or 90 in signoff/gopowersense.toml, which no whole run has used yet.
+
+On 30 seeds a corner (`make mc`, on the schematic core, whose share of the offset stays within 1 uV extracted
+as well) the offset has mean and sigma of 0.4 and 54.9 uV at tt, 1.0 and 63.6 uV at ss and -0.3 and 45.8 uV at
+ff, so |mean| plus 3 sigma is 165, 192 and 138 uV. The extracted netlist draws other mismatch for the same
+seeds, so the ten seeds a corner of the signoff run are a fresh draw. READY rises 1029.0 us after EN in every
+seed. The ripple is four times what it was on the schematic (25.4 and 38.8 uVpp at tt and ss), which
+doc/failures.rst records as open.
 
 ![typical ramp](doc/plots/typ.png)
 
 ![wake at +10 mV](doc/plots/wake.png)
 
 The two plots are drawn by scripts/plot_run.py, the script behind `make typ` and `make wake`, from the
-tt_027C_1v80 typ and wake runs of the same clean-clone run, on the schematic. The output lags the ramp by about
-one time constant of the output's settling (0.96 ms in the fit), and its slope is 20.00 V/V.
+tt_027C_1v80 runs of the clean-clone run above, on the extracted core.
 
 signoff/pending gives the reason for every open row. The failures met on the way, with their figures before
 and after, are in doc/failures.rst, and the design review's faults with the runs that cover them in
@@ -94,15 +97,19 @@ their schematics, with the estimated wire loads on the nets between blocks. `mak
 `signoff run signoff/gopowersense_core.toml` (DRC in the kit's KLayout deck and Magic's full rules, LVS with
 Netgen, extraction, and core_gain on the extracted core at the three corners) and draws the picture above.
 
-The core measures 349.7 by 163.5 um, 57,190 um2. The 44 MIM units of 11.03 by 11.03 um (Cin 21 and Cf 1 on
-each side) form a 4 by 11 array in which every row and column is mirror symmetric, inside a ring of 34 dummy
-units whose plates are shorted and tied to VSS. The top plates gather in metal4 lines along the row gaps (gp to
-the left, gn to the right) and the bottom plates in metal3 lines along the column gaps (cp down, cn up), each
-line 1.34 um from every capacitor it does not belong to. The transistors stand in four rows: the folding sinks
-in ABBA halves, the other nmos devices, the OTA tail split around the input pair (16 fingers in AABB BBAA blocks
-with a dummy finger at each end), and the other pmos devices with one well for each body net. Every terminal
-runs straight up in metal1 to its net's metal2 track in the channel above its row, and metal3 risers on the
-right join the channels. Extraction adds 2.63 pF of wiring capacitance.
+The core measures 351.3 by 164.6 um, 57,838 um2 as signoff measures it. The 44 MIM units of 11.03 by 11.03 um
+(Cin 21 and Cf 1 on each side) form a 4 by 11 array in which every row and column is mirror symmetric, inside a
+ring of 34 dummy units whose plates are shorted and tied to VSS. The top plates gather in metal4 lines along the
+row gaps (gp to the left, gn to the right) and the bottom plates in metal3 lines along the column gaps (cp down,
+cn up), each line 1.34 um from every capacitor it does not belong to. The transistors stand in four rows: the
+folding sinks in ABBA halves, the other nmos devices, the OTA tail split around the input pair (16 fingers in
+AABB BBAA blocks with a dummy finger at each end), and the other pmos devices with one well for each body net.
+Every terminal runs straight up in metal1 to its net's metal2 track in the channel above its row, and metal3
+risers on the right join the channels. Extraction adds 2.66 pF of wiring capacitance.
+
+Two of the core's ports, fbp and fbn, carry its feedback side: Cf, the pseudo-resistors, the
+reset switches and the common-mode sense. The top cell joins them to the OTA outputs, and the stability bench
+breaks both loops between the two with Tian's probes, since the extracted devices have no names to alter.
 
 ## Use
 
@@ -114,10 +121,11 @@ make layout     # the core's GDS, its own signoff run and doc/plots/core_layout.
 ```
 
 `make wake` plots READY and the output settling after EN. `make blocks` runs every block testbench at the three
-corners through `signoff sim`. `make corners` reruns the whole-macro benches at the corners, the offset with its
-ten seeds. `make crossings` runs each block's shortest testbench at the corners that the specification's ranges
-allow beyond the three signed off (fast and hot at 1.62 V, slow and cold with low resistance and capacitance,
-fast and hot with high resistance and capacitance) from crossings/gopowersense_crossings.toml, and writes
+corners through `signoff sim` on the schematics, since the core's testbenches probe its devices by name. `make
+corners` reruns the whole-macro benches at the corners, the offset with its ten seeds. `make crossings` runs
+each block's shortest testbench at the corners that the specification's ranges allow beyond the three signed off
+(fast and hot at 1.62 V, slow and cold with low resistance and capacitance, fast and hot with high resistance
+and capacitance) from crossings/gopowersense_crossings.toml, also on the schematics, and writes
 doc/crossings.rst.
 
 The design is signed off by `signoff`, the sign-off command installed on this machine, on two configurations:
@@ -141,21 +149,22 @@ The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `m
 
 ## Bench time
 
-Wall seconds of each bench in the clean-clone run of .ci/run, from the run folders' file times, summed over its
-corners and seeds. signoff ran up to eight ngspice runs at once with one thread each, while a 30-seed offset run
-at the lowest priority used what was left of the eight cores. The whole run of .ci/run took 2762 s (46 min),
-longer than the 30 minutes aimed at, mostly because every whole-macro deck now runs with a tighter charge
-tolerance and the gain bench reads each input point after READY.
+Wall seconds of each bench in the last clean-clone run of .ci/run, from the run folders' file times, summed over
+its corners and seeds, with signoff running up to eight ngspice runs at once with one thread each. signoff
+starts the runs in the order of the rows in the limits file, so the 30 offset runs go first and the gain, wake
+and typ runs start late. That run took 3971 s (66 min) and failed only on the two gain runs that signoff stopped
+at 30 minutes. The first clean-clone run with the extracted core took 2791 s (47 min) against the 30 minutes
+aimed at. doc/failures.rst records what was tried to shorten it.
 
 | bench | runs | wall time (s) | longest run (s) |
 |---|---|---|---|
-| offset | 30 | 10744 | 1035 |
-| gain | 3 | 3735 | 1315 |
-| wake | 3 | 1826 | 635 |
-| ripple | 3 | 997 | 352 |
-| typ | 1 | 851 | 851 |
-| powerdown | 2 | 738 | 383 |
-| power | 1 | 280 | 280 |
-| stability | 3 | 11 | 4 |
-| noise | 3 | 10 | 4 |
-| core (gopowersense_core.toml) | 3 | under 10 | under 10 |
+| offset | 30 | 12881 | 1479 (ff, one of three seeds at ff that ran 15 to 25 minutes) |
+| gain | 3 | about 5400 | 1786 (tt), ss and ff stopped at about 1800 |
+| wake | 3 | 2805 | 969 |
+| ripple | 3 | 1482 | 519 |
+| typ | 1 | 1284 | 1284 |
+| powerdown | 2 | 968 | 507 |
+| power | 1 | 395 | 395 |
+| stability | 3 | 18 | 8 |
+| noise | 3 | 9 | 3 |
+| core (gopowersense_core.toml) | 3 | under 20 | under 10 |
