@@ -13,7 +13,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all gds typ wake corners mc blocks crossings test layout model datasheet clean
+.PHONY: all gds typ wake sequencer corners mc blocks crossings test layout model datasheet clean
 
 all: $(SEQUENCER) $(GDS)
 
@@ -35,6 +35,10 @@ typ: $(SEQUENCER) $(GDS)
 wake: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) wake --corner tt_027C_1v80 --out build/wake | tee build/wake.log
 	$(PYTHON) scripts/plot_run.py wake build/wake --run build/wake/spec/wake/tt_027C_1v80
+
+# the sequencer's Icarus testbench and reset test, through the command bench that the rows read
+sequencer: $(SEQUENCER)
+	signoff sim $(CONFIG) sequencer --out build/sequencer_bench | tee build/sequencer_bench.log
 
 corners: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --out build/corners | tee build/corners.log

@@ -54,8 +54,10 @@ review's hand estimates, not results of a run.
      - serious
      - State ARM releases reset with the input chopper idle (both Cin inputs on INN) and chopping starts one
        cycle later.
-     - benches/blocks/sequencer_wake.sp checks that reset never falls while chop_en is high. Rows gain_low,
-       gain_high and function at both ends of the input range, and the typical ramp.
+     - benches/blocks/sequencer_wake.sp checks that reset never falls while chop_en is high, and
+       tb/gopowersense_sequencer_tb.sv checks it at every change of reset on the RTL (row sequencer_bench,
+       with tests/faults/sequencer_arm_skipped.patch as its planted fault). Rows gain_low, gain_high and
+       function at both ends of the input range, and the typical ramp.
    * - R6
      - Any corner. NMOS folding sinks at L of 2 um give about 200 nV/rtHz of flicker noise at 20 kHz.
      - moderate

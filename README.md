@@ -62,10 +62,10 @@ transistor-level models.
 | phase_margin_common | at least 45 deg | 67.7 deg | 67.2 deg | 68.2 deg | met |
 | core_gain (core alone, gopowersense_core.toml) | 18 to 22 V/V | 18.99 V/V | 19.02 V/V | 18.89 V/V | met |
 | model_gain, linearity | | | | | not built |
-| sequencer_bench, sequencer_reset | | | | | not built |
+| sequencer_bench, sequencer_reset | at most 0 | 0 and 0 | | | met in `make sequencer` (Icarus, no corner), not in a whole run yet |
 | flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
 
-Every figure in the table is from the extracted core. The gain runs at ss and ff were stopped by signoff's default limit of
+Every figure in the table but the sequencer's is from the extracted core. The gain runs at ss and ff were stopped by signoff's default limit of
 30 minutes a run, with one and two of their three wakes written. Each whole-macro bench now has a `minutes`
 limit of 60 or 90 in signoff/gopowersense.toml, which no whole run has used yet.
 
@@ -120,7 +120,8 @@ make mc         # the offset bench on 30 seeds a corner, mean and sigma of the o
 make layout     # the core's GDS, its own signoff run and doc/plots/core_layout.png
 ```
 
-`make wake` plots READY and the output settling after EN. `make blocks` runs every block testbench at the three
+`make wake` plots READY and the output settling after EN. `make sequencer` runs the sequencer's Icarus testbench
+and reset test on the RTL through `signoff sim`. `make blocks` runs every block testbench at the three
 corners through `signoff sim` on the schematics, since the core's testbenches probe its devices by name. `make
 corners` reruns the whole-macro benches at the corners, the offset with its ten seeds. `make crossings` runs
 each block's shortest testbench at the corners that the specification's ranges allow beyond the three signed off
@@ -141,6 +142,7 @@ yet.
 | signoff | sign-off of every locked row |
 | ngspice | every simulation |
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
+| Icarus Verilog | the sequencer's testbench and reset test (tb/) |
 | Python 3 with numpy, scipy, matplotlib, pytest, klayout | measurement scripts, the layout script, plots and their tests (requirements.txt) |
 | Magic, Netgen, KLayout | DRC, LVS and extraction of the core, run by signoff |
 | GNU make | the targets above |
