@@ -13,7 +13,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all gds typ wake sequencer corners mc blocks crossings test layout model datasheet clean
+.PHONY: all gds typ wake sequencer corners mc blocks crossings test layout flow model datasheet clean
 
 all: $(SEQUENCER) $(GDS)
 
@@ -67,6 +67,10 @@ test: $(SEQUENCER) $(GDS)
 layout: $(GDS)
 	signoff run $(CORE_CONFIG) | tee build/layout.log
 	$(PYTHON) scripts/layout_png.py $(GDS) doc/plots/core_layout.png
+
+# the sequencer through the stock OpenROAD flow into build/flow, and its figures as the flow bench prints them
+flow: $(SEQUENCER)
+	flow/run.sh
 
 model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1

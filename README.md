@@ -63,7 +63,7 @@ transistor-level models.
 | core_gain (core alone, gopowersense_core.toml) | 18 to 22 V/V | 18.99 V/V | 19.02 V/V | 18.89 V/V | met |
 | model_gain, linearity | | | | | not built |
 | sequencer_bench, sequencer_reset | at most 0 | 0 and 0 | | | met in `make sequencer` (Icarus, no corner), not in a whole run yet |
-| flow_violations, flow_slack_slow, flow_slack_fast | | | | | not built |
+| flow_violations, flow_slack_slow, flow_slack_fast | at most 0, at least 0 ns, at least 0 ns | 0, 0.677 ns, 0.207 ns | | | met in `make flow` (slow and fast Liberty, no corner), not in a whole run yet |
 
 Every figure in the table but the sequencer's is from the extracted core. The gain runs at ss and ff were stopped by signoff's default limit of
 30 minutes a run, with one and two of their three wakes written. Each whole-macro bench now has a `minutes`
@@ -111,6 +111,33 @@ Two of the core's ports, fbp and fbn, carry its feedback side: Cf, the pseudo-re
 reset switches and the common-mode sense. The top cell joins them to the OTA outputs, and the stability bench
 breaks both loops between the two with Tian's probes, since the extracted devices have no names to alter.
 
+## Sequencer
+
+The sequencer (rtl/gopowersense_sequencer.sv) is the only logic. Every bench of the macro simulates the netlist that
+Yosys maps from it by synth/sequencer.ys onto the kit's sky130_fd_sc_hd cells (44 cells with 11 flip-flops), which
+scripts/sequencer_spice.py turns into a subcircuit of the cells' transistor-level models. The routed netlist of the
+OpenROAD flow is not simulated.
+
+`make flow` takes the same RTL through the stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME, platform
+sky130hd) with flow/run.sh, on one thread and into build/flow. The flow synthesizes the RTL again, places and routes
+it, and repairs timing at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners. OpenSTA then times the
+routed netlist with the flow's extracted parasitics, one corner at a time, against flow/constraint.sdc (a 50 us
+clock, 0.6 ns input edges, 50 fF on every output, and timing derates of 0.95 early and 1.05 late). The flow bench in
+signoff/gopowersense.toml runs the same script and fails unless the routed netlist holds as many registers as the
+simulated one.
+
+Run by make flow on 2026-12-23, in 70 s of wall time on one core:
+
+| figure | value | limit |
+|---|---|---|
+| routing DRC and antenna violations after detailed routing | 0 | at most 0 |
+| worst setup and hold slack at ss_100C_1v60 | 0.677 ns (hold) | at least 0 |
+| worst setup and hold slack at ff_n40C_1v95 | 0.207 ns (hold) | at least 0 |
+| cells, without taps and fill | 59, of which 11 flip-flops, 4 clock buffers and 6 hold buffers | |
+| die | 43.7 by 43.7 um, 45 % of the core used | |
+
+The setup slack is close to the 50 us period at both corners, so the hold slack is the worse one.
+
 ## Use
 
 ```
@@ -118,6 +145,7 @@ make typ        # the whole macro at typical: ramp from -10 to +10 mV after READ
 make test       # pytest of the measurement code, then signoff run on both configurations in signoff/
 make mc         # the offset bench on 30 seeds a corner, mean and sigma of the offset and its shares
 make layout     # the core's GDS, its own signoff run and doc/plots/core_layout.png
+make flow       # the sequencer through the stock OpenROAD flow, with its violations and slacks
 ```
 
 `make wake` plots READY and the output settling after EN. `make sequencer` runs the sequencer's Icarus testbench
@@ -143,6 +171,7 @@ yet.
 | ngspice | every simulation |
 | Yosys | synthesis of the sequencer to sky130_fd_sc_hd |
 | Icarus Verilog | the sequencer's testbench and reset test (tb/) |
+| OpenROAD-flow-scripts, OpenSTA | the sequencer's stock flow and its timing at the slow and fast corners |
 | Python 3 with numpy, scipy, matplotlib, pytest, klayout | measurement scripts, the layout script, plots and their tests (requirements.txt) |
 | Magic, Netgen, KLayout | DRC, LVS and extraction of the core, run by signoff |
 | GNU make | the targets above |
