@@ -12,21 +12,21 @@ save v(outp) v(outn) v(ready) v(inp_drive) v(inn_drive)
 
 * one wake for each input point, each written for the fit after READY
 alter vinp dc = -10m
-tran 200n 2.2m
+tran 200n 2.2m 0 1u
 let vout = v(outp) - v(outn)
 let vin = v(inp_drive) - v(inn_drive)
 wrdata gain_0.txt vin vout v(ready)
 destroy
 
 alter vinp dc = 0
-tran 200n 2.2m
+tran 200n 2.2m 0 1u
 let vout = v(outp) - v(outn)
 let vin = v(inp_drive) - v(inn_drive)
 wrdata gain_1.txt vin vout v(ready)
 destroy
 
 alter vinp dc = 10m
-tran 200n 2.2m
+tran 200n 2.2m 0 1u
 let vout = v(outp) - v(outn)
 let vin = v(inp_drive) - v(inn_drive)
 wrdata gain_2.txt vin vout v(ready)

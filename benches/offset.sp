@@ -13,7 +13,7 @@ set num_threads=1
 save v(outp) v(outn) v(ready) v(xdut.dem_p) v(xdut.dem_n) i(vref)
 save @m.xdut.xvtoi.xout_p1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvtoi.xout_p2a.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xvtoi.xout_n1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvtoi.xout_n2a.msky130_fd_pr__pfet_01v8[id]
-tran 200n 1.06m
+tran 200n 1.06m 0 1u
 let vout = v(outp) - v(outn)
 let vdem = v(xdut.dem_p) - v(xdut.dem_n)
 let ioutp = @m.xdut.xvtoi.xout_p1a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xvtoi.xout_p2a.msky130_fd_pr__pfet_01v8[id]

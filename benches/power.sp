@@ -7,7 +7,7 @@ vinp inp_drive 0 10m
 .control
 set num_threads=1
 save v(vdd) i(vsupply) v(ready)
-tran 200n 1.3m
+tran 200n 1.3m 0 1u
 
 * four whole chopper periods after READY
 meas tran t_ready when v(ready)=0.8 rise=1

@@ -8,7 +8,7 @@ vinp inp_drive 0 0
 .control
 set num_threads=1
 save i(vsupply) v(ready)
-tran 200n 1.95m
+tran 200n 1.95m 0 1u
 
 * four whole clock periods in each state
 meas tran supply_cold avg i(vsupply) from=200u to=400u

@@ -7,7 +7,7 @@ vinp inp_drive 0 10m
 .control
 set num_threads=1
 save v(outp) v(outn) v(ready)
-tran 200n 1.6m
+tran 200n 1.6m 0 1u
 let vout = v(outp) - v(outn)
 
 * two chopper periods ending 0.5 ms after READY

@@ -1,6 +1,8 @@
 * The charge tolerance must stay below the charge of a kit flip-flop's storage node (about 2 fC). At the
 * default 10 fC ngspice can step across a cell's internal clock edge and land its latch in the wrong state.
-.option chgtol=1e-16
+* Gear, because the trapezoidal rule rings on the filters' unit stacks while ntau is still at zero in START,
+* and some seeds then take five times as long.
+.option chgtol=1e-16 method=gear
 
 * supply and pins
 vsupply vdd 0 {vdd}

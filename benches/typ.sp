@@ -8,7 +8,7 @@ vinp inp_drive 0 pwl(0 -10m 1.1m -10m 5.1m 10m)
 .control
 set num_threads=1
 save v(outp) v(outn) v(inp_drive) v(inn_drive) v(ready)
-tran 200n 5.1m
+tran 200n 5.1m 0 1u
 let vout = v(outp) - v(outn)
 * the shunt voltage as driven; the pins carry the chopper's charge spikes across 1 kOhm
 let vin = v(inp_drive) - v(inn_drive)

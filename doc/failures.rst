@@ -421,3 +421,30 @@ Whole-macro runs too slow for a 30-minute CI
 
    Taken: the offset bench ends 10 us after READY instead of 50 us, about 4 % of its time. CI stays above 30
    minutes (Bench time in the README).
+
+Slow seeds at the fast corner
+   Three of the ten offset runs at ff_070C_1v98 took 1278 to 1479 s in the clean-clone run against 258 to 461
+   s for the others (seeds 4, 7 and 10). Rerun alone, seed 4 took 880 s and 227,000 Newton iterations against
+   246 s and 52,600 for seed 1, with 5,000 extra time points between 170 and 176 us and about 35 iterations
+   each. A dump of every node there showed the cause: 20 to 26 us after bias_en rises the filter gate line
+   ntau is still at 0.3 mV, because the master lifts md only slowly, so the nodes inside the off unit stacks
+   of the filters carry no current and sit on their gate capacitance. The trapezoidal rule rings on them
+   (xfilter_p.gain_1 reversed 150 times at 0.1 to 0.5 mV in 9 us), and the step control fights the ringing.
+   Which seeds are hit moves with the step control, and seed 10 was slow in every setting (scratch copies of
+   the clean-clone run's decks, extracted core). With a 1 us step limit seed 4 ran in
+   186 s and seeds 5, 6, 8 and 10 in 364 s to over 25 minutes instead, and with the trapezoidal rule damped
+   (xmu of 0.45) seeds 5 and 6 ran in 142 and 154 s and seed 1 in over eight minutes. The attempts that did
+   not cure it:
+
+   - ``.option bypass=1`` ran 26 % faster and moved vos_uv by 9.1 uV at tt and 4.7 uV at ff seed 1. Not taken.
+   - A 2 us step limit saved 6 % over 1 us. Not taken.
+   - Ten 1 ns steps on the CLK edge with the 1 us limit saved another 17 % at tt and moved vos_uv by 0.03 uV,
+     but its margin to the failing case above is unchanged. Not taken.
+
+   Taken: the Gear method and a 1 us step limit in every whole-macro deck. Gear damps the ringing. Of 21
+   offset runs (tt seed 1 alone in 243 s, ss and ff seeds 1 to 10 with eight to ten runs at once), 20 took 252
+   to 449 s and ff seed 10 took 903 s, against 1479 s for that seed in the clean-clone run. Against the
+   trapezoidal rule with a 200 ns limit, vos_uv moved by at most 0.5 uV on those seeds, ripple_uvpp by 0.8 uVpp
+   at ss, vout_mv of the wake by 0.04 mV, ramp_gain_vv by 0.016 V/V, p_active_uw by 0.004 uW and i_pd_na by
+   0.02 nA (tt unless named). An ordinary run costs about what it did before, so CI stays far above 30
+   minutes. Seed 10 at ff shows that the cause is damped, not removed.

@@ -45,6 +45,7 @@ only). The other leaves are their schematics with estimated wire loads on the ne
 sequencer is the netlist that Yosys maps onto the kit's sky130_fd_sc_hd cells, simulated on their
 transistor-level models.
 
+<!-- results table, written by scripts/datasheet.py -->
 | row | limit | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 | status |
 |---|---|---|---|---|---|
 | offset (10 seeds a corner) | -250 to 250 uV | -51.4 to +159.3 uV | -62.5 to +181.2 uV | -43.3 to +134.1 uV | met |
@@ -64,6 +65,7 @@ transistor-level models.
 | model_gain, linearity | | | | | not built |
 | sequencer_bench, sequencer_reset | at most 0 | 0 and 0 | | | met in `make sequencer` (Icarus, no corner), not in a whole run yet |
 | flow_violations, flow_slack_slow, flow_slack_fast | at most 0, at least 0 ns, at least 0 ns | 0, 0.677 ns, 0.207 ns | | | met in `make flow` (slow and fast Liberty, no corner), not in a whole run yet |
+<!-- end of results table -->
 
 Every figure in the table but the sequencer's is from the extracted core. The gain runs at ss and ff were stopped by signoff's default limit of
 30 minutes a run, with one and two of their three wakes written. Each whole-macro bench now has a `minutes`
