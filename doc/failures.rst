@@ -247,8 +247,14 @@ Idle phase racing the last chopper phase
    stopped after about 29 minutes without a figure. The next whole run, with the earlier clock netlist,
    read the ripple at 120.8, 138.0 and 86.1 uVpp and again ran some ff seeds of the offset bench for 15 to 24
    minutes, so the rise in ripple and the slow ff runs come with the extracted core, not with this fix. Only
-   the unfinished ripple run at ff is left against it. The clock block keeps its earlier netlist until both
-   are compared on the same core, and the overlap stays open.
+   the unfinished ripple run at ff is left against it. The clock block kept its earlier netlist until both
+   were compared on the same core.
+
+   The comparison, on the extracted core with the Gear method of the run-time note below (``signoff sim``):
+   with the fix the ripple reads 120.9, 137.7 and 86.0 uVpp at tt, ss and ff against 120.9, 137.3 and 86.1
+   uVpp without it, the ripple runs took 373 to 402 s at all three corners, and powerdown reads 8.84 nA at tt
+   and 11.77 nA at ff against 8.84 and 11.9 nA. The gap from the last phase to pz is 4.7, 11.1 and 4.5 ns
+   (clock_phases). The fix is back in the macro, and the overlap is closed.
 
 Clock leakage at ff, 70 C
    The phase drivers at L = 0.15 um drew 106 nA with chop_en low at ff_070C_1v98. With L = 0.35 um the gated
@@ -446,5 +452,6 @@ Slow seeds at the fast corner
    to 449 s and ff seed 10 took 903 s, against 1479 s for that seed in the clean-clone run. Against the
    trapezoidal rule with a 200 ns limit, vos_uv moved by at most 0.5 uV on those seeds, ripple_uvpp by 0.8 uVpp
    at ss, vout_mv of the wake by 0.04 mV, ramp_gain_vv by 0.016 V/V, p_active_uw by 0.004 uW and i_pd_na by
-   0.02 nA (tt unless named). An ordinary run costs about what it did before, so CI stays far above 30
+   0.02 nA (tt unless named). gain_min_vv and gain_max_vv moved by 0.04 and 0.15 V/V at tt (19.63 and 19.65
+   against 19.67 and 19.79), which is the scatter of the decay fit over the 1.2 ms after READY. An ordinary run costs about what it did before, so CI stays far above 30
    minutes. Seed 10 at ff shows that the cause is damped, not removed.
