@@ -72,8 +72,15 @@ layout: $(GDS)
 flow: $(SEQUENCER)
 	flow/run.sh
 
-model datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# the model bench at the three corners, then its transfer curves, noise densities and summary in build/model
+model: $(SEQUENCER) $(GDS)
+	mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $(CORNERS) --out build/model/runs | tee build/model/sim.log
+	$(PYTHON) scripts/model_records.py build/model/runs/spec/model build/model | tee build/model/summary.txt
+
+# tables and plots of doc/datasheet.rst and the README's results, from the last make test and make model
+datasheet: $(GDS)
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

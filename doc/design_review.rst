@@ -31,7 +31,8 @@ review's hand estimates, not results of a run.
      - 0.25 pF units (Cin 21, Cf 1), closed-loop time constant below 0.5 us at 70 C, and Cin/Cf = 21 to
        centre the settled gain on 20.
      - benches/blocks/core_loop.sp prints the closed-loop time constant. Rows gain_low, gain_high and
-       function at every corner. Row model_gain once the model exists.
+       function at every corner. Row model_gain, whose bench fits the settling after every chopper edge
+       on the core and holds the model's gain within 2 % of the whole macro's (scripts/model_bench.py).
    * - R3
      - ff with low resistance at +10 mV. A plain pair keeps 60 to 100 mV of the 200 mV input for itself, so
        the back-end gain moves by -9 % at ff and +7.5 % at ss.

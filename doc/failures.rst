@@ -402,6 +402,14 @@ Ripple with the extracted core
    loads the two sides unequally, for example 67 fF from cp to gp against 45 fF from cn to gn, which is a
    likely cause that has not been checked. Not mended.
 
+   The model bench's runs (``signoff sim`` of bench model at each corner) show two parts. The extracted OTA
+   has a systematic output offset, which the output chopper turns into a 20 kHz square wave of 3.3, 2.9 and
+   4.2 mV at tt, ss and ff (the averages of the demodulated core output over its half periods at 0 mV, in
+   model_core_0.txt of those runs). The filter attenuates 20 kHz by only 14.3, 11.8 and 16.6 dB
+   (model_filter), where one pole at its corner would give about 39 dB. Through the filter's simulated
+   response the model predicts 145.0, 195.7 and 135.0 uVpp, against 122.9, 141.4 and 89.3 uVpp of the whole
+   macro in the same runs, and through one ideal pole 20.0, 25.7 and 17.0 uVpp.
+
 Run time
 --------
 

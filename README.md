@@ -62,12 +62,16 @@ transistor-level models.
 | phase_margin | at least 45 deg | 83.3 deg | 83.9 deg | 82.7 deg | met |
 | phase_margin_common | at least 45 deg | 67.7 deg | 67.2 deg | 68.2 deg | met |
 | core_gain (core alone, gopowersense_core.toml) | 18 to 22 V/V | 18.99 V/V | 19.02 V/V | 18.89 V/V | met |
-| model_gain, linearity | | | | | not built |
+| model_gain (model against the macro, 0 to +10 mV) | -2 to 2 % | -0.06 % | +0.14 % | +1.55 % | met |
+| linearity (stretch, from the model) | at most 0.5 % FS | 0.047 % FS | 0.034 % FS | 0.123 % FS | met |
 | sequencer_bench, sequencer_reset | at most 0 | 0 and 0 | | | met in `make sequencer` (Icarus, no corner), not in a whole run yet |
 | flow_violations, flow_slack_slow, flow_slack_fast | at most 0, at least 0 ns, at least 0 ns | 0, 0.677 ns, 0.207 ns | | | met in `make flow` (slow and fast Liberty, no corner), not in a whole run yet |
 <!-- end of results table -->
 
-Every figure in the table but the sequencer's is from the extracted core. The gain runs at ss and ff were stopped by signoff's default limit of
+Every figure in the table is from the extracted core, except the sequencer's and the flow's. The model_gain and
+linearity rows come from `signoff sim signoff/gopowersense.toml model` at each corner, the model built from
+block runs on the extracted core and the other leaves' schematics, against the whole macro as that bench
+simulates it. The gain runs at ss and ff were stopped by signoff's default limit of
 30 minutes a run, with one and two of their three wakes written. Each whole-macro bench now has a `minutes`
 limit of 60 or 90 in signoff/gopowersense.toml, which no whole run has used yet.
 
@@ -88,6 +92,56 @@ tt_027C_1v80 runs of the clean-clone run above, on the extracted core.
 signoff/pending gives the reason for every open row. The failures met on the way, with their figures before
 and after, are in doc/failures.rst, and the design review's faults with the runs that cover them in
 doc/design_review.rst.
+
+## Model
+
+model/gopowersense_model.py describes the signal path as equations, one short function for each effect, and
+the `model` bench (scripts/model_bench.py) builds it at each corner from block simulations and compares it
+with the whole macro. The bench simulates the cells that signoff hands it in $SIGNOFF_NETLIST, so the core is
+the extracted one, and it runs every block deck in a folder of its own under the bench's run folder.
+
+| effect | equation | parameters and the deck that gives them |
+|---|---|---|
+| capacitor ratio | charge balance at gp and gn with every capacitor of the core netlist, exactly Cin/Cf = 21 with ideal units | the core's MIM units and extracted capacitors, one unit's value from benches/model_core.sp |
+| finite loop gain | T0 / (1 + T0) | T0 at 100 Hz, benches/model_chain.sp (Tian's probes at fbp and fbn, bench bias) |
+| settling after each chopper edge | 1 - sum of a tau (1 - exp(-T/2tau)) / (T/2) | two exponentials fitted to every half period of the chopped core at +10 mV, benches/model_core.sp |
+| back end | 2 RL Af / Rdeg (1 + gm error), bent by the V-to-I's own transfer curve | vtoi_gm, corner_filter (Af in normal mode), benches/model_backend.sp |
+| offset | Rs q f_ch for the charge q that the input chopper pumps through the source each period, plus the back end's offset divided by the front-end gain | pin currents of benches/model_core.sp at 0 mV, backend_chain |
+| ripple | harmonics of the demodulated core output, times the back-end gain and the filter's response at each harmonic | benches/model_core.sp, benches/model_filter.sp |
+| noise | thermal density of the unchopped path folded down from each odd harmonic k of 20 kHz with weight 8/(pi k)^2, integrated from 0.1 to 100 Hz through one pole at the filter corner | .noise of benches/model_chain.sp, corner_filter |
+
+The bench then wakes the whole macro at 0 and +10 mV (benches/model_gain.sp, with the stimulus and transient of
+the gain bench) and reads each wake with scripts/gain_figures.py. gain_error_pct is the model's gain between
+those two points against the macro's, and inl_pct the largest distance of the model's transfer curve from its
+end-point line over -10 to +10 mV, in % of the curve's span. `make model` runs the bench at the three corners
+and writes the transfer curves (201 points with their INL), the noise densities and a summary to build/model.
+
+| figure | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 |
+|---|---|---|---|
+| gain of the whole macro, 0 to +10 mV | 19.665 V/V | 19.523 V/V | 19.273 V/V |
+| gain of the model | 19.653 V/V | 19.549 V/V | 19.573 V/V |
+| front-end gain of the model, settling share in phase 1 and 2 | 19.502 V/V, 0.942 and 0.944 | 19.484 V/V, 0.940 and 0.941 | 19.472 V/V, 0.942 and 0.945 |
+| back-end gain of the model | 1.0075 | 1.0032 | 1.0046 |
+| offset, whole macro and model | -0.18 and -0.002 uV | 1.05 and -0.0005 uV | -0.46 and -0.004 uV |
+| ripple, whole macro and model | 122.9 and 145.0 uVpp | 141.4 and 195.7 uVpp | 89.3 and 135.0 uVpp |
+| ripple of the model through one ideal pole | 20.0 uVpp | 25.7 uVpp | 17.0 uVpp |
+| filter response at 20 kHz (model_filter) | -14.3 dB | -11.8 dB | -16.6 dB |
+| chopped noise floor and 0.1 to 100 Hz noise of the model | 80.9 nV/rtHz, 0.79 uVrms | 74.8 nV/rtHz, 0.73 uVrms | 90.4 nV/rtHz, 0.87 uVrms |
+
+These figures come from the runs named in the results above. At ff the model lies 1.55 % above the macro, the
+largest error of the three corners. Its front end is 0.3 % above the chopped average of its own core deck there
+(19.472 against 19.408 V/V), and the rest lies between the block decks and the macro. Both offsets are below
+the 0.2 mV of output that the decay fit resolves, about 10 uV at the input. The filter passes the chopper
+frequency with 14 dB of attenuation at tt, where one pole at its 235 Hz corner would give 39 dB, so the ripple
+that the model predicts through the filter's simulated response is seven to eight times the ripple through one
+ideal pole, and within a factor of 1.5 of the macro's. The noise figures cover the front end only, because the
+back end is not chopped and its own noise is not in the model.
+
+The planted fault tests/faults/core_bias_code.patch exchanges the switch gates of two core current rows in
+the bias block, so the core runs at about 54 nA instead of 100 nA. The model's decks feed the core from the
+bench, so the model does not move, while the macro's gain falls to 19.226 V/V. On a patched copy the bench
+read 2.22 % at tt, a miss of model_gain that the gain rows (18 to 22 V/V) do not see. It was not run at ss
+and ff.
 
 ## Layout
 
@@ -148,6 +202,7 @@ make test       # pytest of the measurement code, then signoff run on both confi
 make mc         # the offset bench on 30 seeds a corner, mean and sigma of the offset and its shares
 make layout     # the core's GDS, its own signoff run and doc/plots/core_layout.png
 make flow       # the sequencer through the stock OpenROAD flow, with its violations and slacks
+make model      # the model bench at the three corners, transfer curves, noise densities and summary in build/model
 ```
 
 `make wake` plots READY and the output settling after EN. `make sequencer` runs the sequencer's Icarus testbench
@@ -201,3 +256,7 @@ aimed at. doc/failures.rst records what was tried to shorten it.
 | stability | 3 | 18 | 8 |
 | noise | 3 | 9 | 3 |
 | core (gopowersense_core.toml) | 3 | under 20 | under 10 |
+
+The model bench has not run in a whole run yet. With `signoff sim`, one corner a run and two runs at once, it
+took 12.1, 13.5 and 24.1 CPU minutes at tt, ss and ff, nearly all of it in its two wakes of the whole macro.
+Its planted fault reruns it at every corner.
