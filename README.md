@@ -71,9 +71,11 @@ transistor-level models.
 Every figure in the table is from the extracted core, except the sequencer's and the flow's. The model_gain and
 linearity rows come from `signoff sim signoff/gopowersense.toml model` at each corner, the model built from
 block runs on the extracted core and the other leaves' schematics, against the whole macro as that bench
-simulates it. The gain runs at ss and ff were stopped by signoff's default limit of
-30 minutes a run, with one and two of their three wakes written. Each whole-macro bench now has a `minutes`
-limit of 60 or 90 in signoff/gopowersense.toml, which no whole run has used yet.
+simulates it, on the circuits before the two changes below. The gain runs at ss and ff of the whole run were
+stopped by signoff's default limit of 30 minutes a run, so their cells are empty; each whole-macro bench now has
+a `minutes` limit of 60 or 90. Since that run every whole-macro deck integrates by Gear with a 1 us step limit
+and the clock block has its idle gate on the driven phases again (doc/failures.rst), so the table is due to be
+written again by `make datasheet` from the next whole run.
 
 On 30 seeds a corner (`make mc`, on the schematic core, whose share of the offset stays within 1 uV extracted
 as well) the offset has mean and sigma of 0.4 and 54.9 uV at tt, 1.0 and 63.6 uV at ss and -0.3 and 45.8 uV at
