@@ -1,42 +1,35 @@
-* analog chain with the control lines held at their RUN levels, phase 1 held
-vsupply vdd 0 {vdd}
-vhi hi 0 {vdd}
-rp1 hi p1 1k
-rp1b 0 p1b 1k
-rp2 0 p2 1k
-rp2b hi p2b 1k
-rpz 0 pz 1k
-rpzb hi pzb 1k
-rq1 hi q1 1k
-rq1b 0 q1b 1k
-rq2 0 q2 1k
-rq2b hi q2b 1k
-rreset 0 reset 1k
-rbias_en hi bias_en 1k
-rboost 0 boost 1k
-ren hi en 1k
+* Every analog block of the macro without the sequencer. The bench drives its four lines at the CLK
+* edges where the sequencer enters START, ARM, SETTLE and RUN for EN rising at t_en = 21 us, as the
+* Icarus testbench checks them against the RTL. t_ready stands for READY's rising edge.
+.param t_en=21u t_off=1 t_start=150u t_arm=300u t_settle=350u t_ready=1050u
+.csparam t_ready={t_ready}
 
-* reference sink
-iiref iref 0 100n
-riref iref 0 1g
-ciref iref 0 1p
+* Gear, because the trapezoidal rule rings on the filters' unit stacks while ntau is still at zero in START
+.option method=gear
 
-* shunt inputs
-vinn inn_drive 0 0
-rinn inn_drive inn 1k
-rinp inp_drive inp 1k
+.include benches/pins.spice
 
-xbias vdd 0 iref en bias_en boost ib_core ib_vtoi ntau gopowersense_bias
-* the core on its own supply, and its feedback side joined to the OTA outputs through loop-break probes
-vcore vdd vdd_core 0
-xcore vdd_core 0 inp inn ota_p ota_n p1 p1b p2 p2b pz pzb reset bias_en ib_core fbp fbn gopowersense_core
-vprobe_p fbp ota_p dc 0 ac 0
-vprobe_n fbn ota_n dc 0 ac 0
-iprobe_p 0 fbp dc 0 ac 0
-iprobe_n 0 fbn dc 0 ac 0
-xdemod vdd 0 ota_p ota_n dem_p dem_n q1 q1b q2 q2b gopowersense_output_chopper
-xvtoi vdd 0 dem_p dem_n i_p i_n bias_en ib_vtoi gopowersense_vtoi
-xfilter_p vdd 0 i_p outp ntau reset bias_en gopowersense_filter
-xfilter_n vdd 0 i_n outn ntau reset bias_en gopowersense_filter
-coutp outp 0 2p
-coutn outn 0 2p
+* CLK: 20 kHz, 10 ns edges, rising at 0, 50 us, ...
+vclk clk_drive 0 pulse(0 {vdd} 0 10n 10n 24990n 50u)
+rclk clk_drive clk 1k
+
+* sequencer lines
+* Each line is driven by the output stage of the kit flip-flop that drives it in the macro
+* (sky130_fd_sc_hd__dfrtp_1 and dfstp_1), switching about 9 ns after the CLK edge at the pin as the
+* flip-flops do. The charge that the reset release leaves on Cf follows the edge and the driver: a 10 ns
+* edge through 1 kOhm leaves 2.7 mV less OTA output offset than the macro (doc/failures.rst).
+.param t_q=9n t_edge=0.2n
+.subckt line_driver in out vdd
+xmn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+vbias_en bias_en_in 0 pwl(0 {vdd} {t_start+t_q} {vdd} {t_start+t_q+t_edge} 0)
+xbias_en bias_en_in bias_en vdd line_driver
+vreset reset_in 0 pwl(0 0 {t_arm+t_q} 0 {t_arm+t_q+t_edge} {vdd})
+xreset reset_in reset vdd line_driver
+vchop_en chop_en_in 0 pwl(0 {vdd} {t_settle+t_q} {vdd} {t_settle+t_q+t_edge} 0)
+xchop_en chop_en_in chop_en vdd line_driver
+vboost boost_in 0 pwl(0 {vdd} {t_start+t_q} {vdd} {t_start+t_q+t_edge} 0 {t_ready+t_q} 0 {t_ready+t_q+t_edge} {vdd})
+xboost boost_in boost vdd line_driver
+
+xdut vdd 0 inp inn outp outn en clk iref clk_rx en_rx bias_en chop_en reset boost gopowersense_analog

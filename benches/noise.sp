@@ -1,6 +1,6 @@
 spot input noise of the unchopped path at 20 kHz, an estimate from .noise
 .include spice/gopowersense.spice
-.include benches/chain.spice
+.include benches/held.spice
 vinp inp_drive 0 dc 0 ac 1
 
 .control

@@ -1,7 +1,6 @@
-residual offset of the whole macro, filter boosted
+residual offset of the analog chain, filter boosted
 .include spice/gopowersense.spice
-.include benches/stimulus.spice
-.param t_en=21u t_off=1
+.include benches/chain.spice
 vinp inp_drive 0 0
 
 * degeneration unit at this corner, bench fixture
@@ -10,10 +9,10 @@ xrref ref 0 0 sky130_fd_pr__res_high_po w=1 l=1026
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(ready) v(xdut.dem_p) v(xdut.dem_n) i(vref)
+save v(outp) v(outn) v(xdut.dem_p) v(xdut.dem_n) i(vref)
 save @m.xdut.xvtoi.xout_p1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvtoi.xout_p2a.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xvtoi.xout_n1a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvtoi.xout_n2a.msky130_fd_pr__pfet_01v8[id]
-tran 200n 1.06m 0 1u
+tran 200n $&t_ready 0 1u
 let vout = v(outp) - v(outn)
 let vdem = v(xdut.dem_p) - v(xdut.dem_n)
 let ioutp = @m.xdut.xvtoi.xout_p1a.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xvtoi.xout_p2a.msky130_fd_pr__pfet_01v8[id]
@@ -22,8 +21,7 @@ let idiff = abs(ioutp) - abs(ioutn)
 let rdeg = 2/abs(i(vref))
 
 * last four whole chopper periods of SETTLE
-meas tran t_ready when v(ready)=0.8 rise=1
-let t_end = floor(t_ready/50e-6)*50e-6
+let t_end = floor(t_ready/50e-6 + 1e-6)*50e-6
 let t_start = t_end - 200e-6
 meas tran vout_avg avg vout from=$&t_start to=$&t_end
 meas tran vdem_avg avg vdem from=$&t_start to=$&t_end
@@ -36,11 +34,10 @@ let vos_uv = vout_avg/20*1e6
 let vos_front_uv = vdem_avg/20*1e6
 let vos_vtoi_uv = idiff_avg*rdeg_avg/2/20*1e6 - vos_front_uv
 let vos_filter_uv = vos_uv - vos_front_uv - vos_vtoi_uv
-let t_ready_us = (t_ready - 21e-6)*1e6
 echo "vos_uv = $&vos_uv"
 echo "vos_front_uv = $&vos_front_uv"
 echo "vos_vtoi_uv = $&vos_vtoi_uv"
 echo "vos_filter_uv = $&vos_filter_uv"
-echo "t_ready_us = $&t_ready_us"
+rusage time tranpoints traniter
 .endc
 .end

@@ -1,9 +1,9 @@
 loop gain of the OTA's differential and common-mode loops in the analog chain
 .include spice/gopowersense.spice
-.include benches/chain.spice
+.include benches/held.spice
 vinp inp_drive 0 0
 
-* Both loops are broken at the probes between the OTA outputs and the core's feedback side (chain.spice),
+* Both loops are broken at the probes between the OTA outputs and the core's feedback side (held.spice),
 * which carries Cf, the pseudo-resistors and the common-mode sense. Opposite injections give the
 * differential loop and equal ones the common-mode loop.
 .control

@@ -191,3 +191,16 @@ Their failing cases are figures of those runs and of that calculation.
        not in the macro yet.
      - bias_currents prints the ntau settling after bias_en and after boost release. Row wake at every
        corner.
+   * - G3
+     - CI time. Every row bench simulated the whole macro at about 250 CPU seconds a simulated millisecond,
+       most of it in the sequencer's 44 kit cells with their 1e-16 charge tolerance, so a clean-clone run
+       of .ci/run took 5975 s against the 30 minutes aimed at and the 120 minutes after which a landing is
+       refused.
+     - serious
+     - offset, gain, ripple and the model's comparison run on the analog chain (benches/chain.spice): every
+       analog block as transistors with the core extracted, the sequencer's lines driven at the CLK edges of
+       the wake table by the output stage of the flip-flops that drive them in the macro, and ngspice's
+       default charge tolerance. The gain bench runs one chain run a point, three at once. wake, typ, power
+       and powerdown stay on the whole macro, and the wake deck is 2.0 ms long instead of 3.6 ms.
+     - The agreement runs at tt_027C_1v80 with no mismatch, chain against whole macro, in the README's
+       bench-time section. The clean-clone run of .ci/run and its time, also there.

@@ -463,3 +463,45 @@ Slow seeds at the fast corner
    0.02 nA (tt unless named). gain_min_vv and gain_max_vv moved by 0.04 and 0.15 V/V at tt (19.63 and 19.65
    against 19.67 and 19.79), which is the scatter of the decay fit over the 1.2 ms after READY. An ordinary run costs about what it did before, so CI stays far above 30
    minutes. Seed 10 at ff shows that the cause is damped, not removed.
+
+Analog chain for the rows in which the logic plays no part
+   Measured first on one offset run at tt_027C_1v80 with no mismatch (``signoff sim ... --samples 0``,
+   three runs at once, ngspice's own figures from ``rusage``). The whole macro took 286.7 s, 19,032 time
+   points and 64,993 Newton iterations and read vos_uv = -0.150 uV. The analog chain (every block but the
+   sequencer, its four lines driven by the bench) took 48.6 s, 5,551 points and 34,620 iterations with
+   ngspice's default charge tolerance and read -0.051 uV, and 77.7 s, 13,181 points and 51,148 iterations
+   with the 1e-16 of the whole-macro decks, reading -0.178 uV. Without kit flip-flops the default
+   tolerance stands, so the chain runs about six times as fast as the whole macro. offset, gain, ripple and
+   the model's comparison now run on it (benches/chain.spice), and wake, typ, power and powerdown stay on
+   the whole macro.
+
+Ripple of the analog chain a third below the whole macro's
+   With the sequencer's lines driven through 1 kOhm with 10 ns edges, as first planned, the chain read
+   84.7 uVpp of ripple at tt against 120.9 uVpp for the whole macro, while offset and the settled outputs
+   agreed. Neither the 1e-16 charge tolerance (85.9 uVpp), the stepped bench clock (86.1), both (86.4) nor
+   a stiff 10 ns drive (83.6) moved it, and the whole macro with the default tolerance read 127.0. The
+   cause is the reset release in ARM. It leaves a charge on Cf that depends on the edge and the driver of
+   the reset line, and the OTA output then carries a differential offset that the output chopper turns into
+   a 20 kHz square wave. Averaged over ARM, that offset was 6.86 mV in the whole macro, where the kit
+   flip-flop switches reset in about 0.6 ns, and 4.13 mV in the chain. A 0.6 ns edge through 1 kOhm
+   overshot to 8.09 mV and 138.1 uVpp. Fix: each line of the chain is driven by the output stage of the
+   flip-flop that drives it in the macro (nfet_01v8 of 0.65 um and pfet_01v8_hvt of 1 um), 9 ns after the
+   CLK edge as in the macro. The chain then reads 7.42 mV and 128.9 uVpp, 6.6 % above the whole macro.
+
+Gain fit a period late in the whole macro
+   READY rises a few nanoseconds after its CLK edge, so the decay fit of the settled output, which starts
+   at the first period boundary 200 us after READY, started at 1300 us in the whole macro and at 1250 us in
+   the chain, where READY's time is the edge itself. The output still creeps by about 0.3 mV over the fit,
+   so the window alone moved the gain by 0.2 to 0.3 %: the whole macro read 19.625 and 19.649 V/V at tt
+   (three wakes of 2.2 ms, one a run) against 19.589 and 19.595 for the chain. Fix: the fit starts at the
+   first boundary at least 199.5 us after READY (scripts/waveforms.py). The whole macro's same wakes then
+   read 19.588 and 19.592 V/V, and the chain 19.588 and 19.596.
+
+Shorter whole-macro runs
+   The whole macro costs 270 to 320 s a simulated millisecond, so a run under 10 minutes covers about 2 ms.
+   The wake deck ran 3.6 ms. Cut short, the same tt run gives vout_mv = 195.38, 195.54, 195.72 and 195.87
+   at 1.6, 1.8, 2.0 and 2.2 ms against 195.94 at 3.6 ms, and t_settle_ms = 1.151 at 2.0 ms against 1.199.
+   Taken: 2.0 ms. The typ deck ramps from -10 to +10 mV over 4 ms after READY. On the analog chain at tt the
+   ramp fit reads 17.24, 18.54, 18.89, 19.10 and 19.31 V/V for ramps ending at 2.0, 3.1, 3.6, 4.1 and
+   5.1 ms, because the filter's shelf is not one pole and biases the fit of a short ramp, and a fit with two
+   exponentials was worse. Not taken: typ keeps its 5.1 ms and stays the longest run, about 25 minutes.

@@ -1,11 +1,8 @@
-"""The model bench: block simulations at the corner, the model built from them, and the whole macro to compare."""
+"""The model bench: block simulations at the corner, the model built from them, and the analog chain to compare."""
 
 import argparse
 import csv
-import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,18 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "model"))
 import gopowersense_model as model  # noqa: E402
+import gain_figures  # noqa: E402
+import ngspice_runs  # noqa: E402
 from gain_figures import point, slopes  # noqa: E402
-from waveforms import CHOPPER_PERIOD, WaveformError, crossing, period_averages, read  # noqa: E402
+from ngspice_runs import BenchError  # noqa: E402
+from waveforms import CHOPPER_PERIOD, WaveformError, period_averages, read  # noqa: E402
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-# block decks and the figures the model takes from each
 BLOCKS = {
     "vtoi_gm": ("benches/blocks/vtoi_gm.sp", ["rdeg_ohm", "gm_error_pct", "i0_ua"]),
     "corner_filter": ("benches/blocks/corner_filter.sp", ["af_normal", "fc_normal_hz"]),
@@ -37,7 +28,6 @@ BLOCKS = {
     "model_backend": ("benches/model_backend.sp", ["rl_ohm"]),
     "model_filter": ("benches/model_filter.sp", ["attenuation_20k_db"]),
 }
-MACRO = ("model_gain", "benches/model_gain.sp")
 
 # the core deck's timing and source
 CHOP_START = 40e-6
@@ -47,18 +37,12 @@ READ_PERIODS = (2, 3)
 # the read periods must agree this closely, or the core is still starting
 SETTLED = 1e-3
 
-# the comparison points of the whole macro and the model's sweep
+# the comparison points of the analog chain and the model's sweep
 POINTS = (0.0, 10e-3)
 SWEEP = np.linspace(-10e-3, 10e-3, 201)
 RIPPLE_DELAY = 500e-6
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"\berror\b|\bfailed\b|\bnot found\b|\bunknown\b|\bsingular\b|\babort", re.IGNORECASE)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-
-
-class BenchError(Exception):
-    pass
 
 
 def spice_number(text):
@@ -67,57 +51,6 @@ def spice_number(text):
     if not match:
         raise BenchError(f"not a SPICE number: '{text}'")
     return float(match[1]) * SUFFIX.get(match[2], 1.0)
-
-
-def prepare(deck, header, netlist, cells):
-    """Deck text for ngspice: the corner's header and the cells' netlist in place of the deck's own cell files."""
-    lines = Path(ROOT / deck).read_text().split("\n")
-    out = [lines[0], f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            target = words[1].strip("\"'")
-            if Path(target).stem in cells and target.startswith("spice/"):
-                continue
-            if not target.startswith(("/", "$")):
-                line = f".include {ROOT / target}"
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
-def figures(text, needed, source):
-    """The name = value lines of an ngspice log; a missing figure or a log that reports an error fails."""
-    found = {}
-    for line in text.split("\n"):
-        if ERROR.search(line):
-            raise BenchError(f"{source}: {line.strip()}")
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise BenchError(f"{source}: not a number in '{line.strip()}'") from None
-    missing = [name for name in needed if name not in found]
-    if missing:
-        raise BenchError(f"{source} prints no {', '.join(missing)}")
-    bad = [name for name in needed if not math.isfinite(found[name])]
-    if bad:
-        raise BenchError(f"{source}: {', '.join(bad)} is not finite")
-    return found
-
-
-def simulate(name, deck, folder, header, netlist, cells, needed=()):
-    """Runs one deck in its own folder and returns its figures."""
-    work = folder / name
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (work / "run.sp").write_text(prepare(deck, header, netlist, cells))
-    with open(work / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    text = (work / "run.log").read_text(errors="replace")
-    if done.returncode:
-        raise BenchError(f"{name}: ngspice exited with {done.returncode} (see {work / 'run.log'})")
-    return figures(text, needed, name), work
 
 
 def core_capacitances(netlist, unit):
@@ -272,20 +205,12 @@ def noise_densities(vectors):
     return frequency, total_in, np.sqrt(np.maximum(total_out ** 2 - flicker_out ** 2, 0.0))
 
 
-def transistor_point(path):
-    """Input and settled output after READY of one wake, and the wake's columns."""
-    columns = read(path, ["time", "vin", "vout", "v(ready)"])
-    vin, final, _ = point(columns)
-    return vin, final, columns
-
-
-def transistor_ripple(columns, delay=RIPPLE_DELAY):
+def transistor_ripple(columns, t_ready, delay=RIPPLE_DELAY):
     """Output peak-to-peak over the two chopper periods that end `delay` after READY, as the ripple bench reads it."""
-    time, vout, ready = columns["time"], columns["vout"], columns["v(ready)"]
-    t_ready = crossing(time, ready, 0.8)
+    time, vout = columns["time"], columns["vout"]
     window = (time >= t_ready + delay - 2 * CHOPPER_PERIOD) & (time <= t_ready + delay)
     if t_ready + delay > time[-1] or window.sum() < 10:
-        raise WaveformError("the wake ends before the ripple window")
+        raise WaveformError("the run ends before the ripple window")
     return float(np.ptp(vout[window]))
 
 
@@ -357,31 +282,35 @@ def build(folder, netlist, blocks):
     return {"figures": figures, "curve": (SWEEP, curve), "noise": (frequency, total_in, thermal_out / front_gain)}
 
 
-def compare(work, found):
-    """The whole macro's gain, offset and ripple from its wakes in work, and the model's gain error against it."""
-    wakes = [transistor_point(work / f"model_gain_{index}.txt") for index in range(len(POINTS))]
-    gain, _ = slopes([(vin, final) for vin, final, _ in wakes])
-    zero = min(wakes, key=lambda wake: abs(wake[0]))
-    full = max(wakes, key=lambda wake: abs(wake[0]))
+def compare(runs, t_ready, found):
+    """The analog chain's gain, offset and ripple from its point runs, and the model's gain error against it."""
+    points = [(point(columns, t_ready)[:2], columns) for columns in runs]
+    gain, _ = slopes([read_point for read_point, _ in points])
+    zero = min(points, key=lambda item: abs(item[0][0]))
+    full = max(points, key=lambda item: abs(item[0][0]))
     model_gain = found["figures"]["model_gain_vv"]
     return {
         "gain_error_pct": 100 * (model_gain / gain - 1),
         "transistor_gain_vv": gain,
-        "transistor_offset_uv": zero[1] / gain * 1e6,
-        "transistor_ripple_uvpp": transistor_ripple(full[2]) / gain * 1e6,
+        "transistor_offset_uv": zero[0][1] / gain * 1e6,
+        "transistor_ripple_uvpp": transistor_ripple(full[1], t_ready) / gain * 1e6,
     }
 
 
-def run(folder, header, netlist, cells):
-    blocks = {name: simulate(name, deck, folder, header, netlist, cells, needed)[0]
-              for name, (deck, needed) in BLOCKS.items()}
+def run(environment):
+    """The block decks one after another beside the chain's two point runs."""
+    folder, header, netlist, cells = environment
+    jobs = gain_figures.point_jobs(POINTS, "chain", environment)
+    jobs += [(name, deck, folder, header, netlist, cells, needed, None) for name, (deck, needed) in BLOCKS.items()]
+    results = ngspice_runs.simulate_all(jobs, workers=len(POINTS) + 1)
+    blocks = {name: found for name, (found, _) in zip(BLOCKS, results[len(POINTS):])}
     # the loop gain and the noise describe a biased core only if it draws its 3.5 uA
     core_current = blocks["model_chain"]["icore_ua"]
     if abs(core_current / 3.5 - 1) > 0.1:
         raise BenchError(f"model_chain: the core draws {core_current:.3f} uA, not 3.5 uA within 10 %")
     found = build(folder, netlist, blocks)
-    _, work = simulate(MACRO[0], MACRO[1], folder, header, netlist, cells)
-    found["figures"] = {**compare(work, found), **found["figures"]}
+    runs, t_ready = gain_figures.point_runs(results[:len(POINTS)])
+    found["figures"] = {**compare(runs, t_ready, found), **found["figures"]}
     return found
 
 
@@ -410,19 +339,13 @@ def write_records(folder, results):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"model_bench: {', '.join(missing)} is not set; run it through signoff")
-    folder, header, netlist = (Path(os.environ[name]) for name in names)
-    cells = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE))
     try:
-        results = run(folder, header, netlist, cells)
+        environment = ngspice_runs.environment()
+        results = run(environment)
     except (BenchError, WaveformError, model.ModelError) as error:
         sys.exit(f"model_bench: {error}")
-    write_records(folder, results)
-    for name, value in results["figures"].items():
-        print(f"{name} = {value:.6g}")
+    write_records(environment[0], results)
+    ngspice_runs.report(results["figures"])
 
 
 if __name__ == "__main__":

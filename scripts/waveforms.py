@@ -120,11 +120,13 @@ def fit_ramp(time, vin, vout, start, taus=None):
 # The boost release at READY moves the filter master for about this long, a faster pole than the filter's,
 # so the one-pole fit of the settled value starts after it.
 RELEASE_SKIP = 200e-6
+# READY follows its CLK edge by a few gate delays, which must not push the fit a whole period later
+EDGE_DELAY = 0.5e-6
 
 
 def final_after_ready(time, vout, t_ready, rms_limit, skip=RELEASE_SKIP):
     """Settled value of vout from a decay fit to its whole-period averages from `skip` after READY: final, step, tau, rms."""
-    start = np.ceil((t_ready + skip) / CHOPPER_PERIOD) * CHOPPER_PERIOD
+    start = np.ceil((t_ready + skip - EDGE_DELAY) / CHOPPER_PERIOD) * CHOPPER_PERIOD
     middles, averages = period_averages(time, vout, start, time[-1])
     final, step, tau, rms = fit_decay(middles, averages, t_ready)
     if rms > rms_limit:

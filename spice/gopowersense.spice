@@ -3,9 +3,16 @@
 * includes none of them.
 
 .subckt gopowersense vdd vss inp inn outp outn en clk iref ready
+xsequencer vdd vss clk_rx en_rx bias_en chop_en reset boost ready gopowersense_sequencer
+xanalog vdd vss inp inn outp outn en clk iref clk_rx en_rx bias_en chop_en reset boost gopowersense_analog
+cw_ready ready vss 10f
+.ends
+
+* every block but the sequencer, whose four control lines and two receiver outputs are ports here
+* so that the analog chain benches can drive and load them
+.subckt gopowersense_analog vdd vss inp inn outp outn en clk iref clk_rx en_rx bias_en chop_en reset boost
 
 * control
-xsequencer vdd vss clk_rx en_rx bias_en chop_en reset boost ready gopowersense_sequencer
 xclock vdd vss clk en chop_en clk_rx en_rx p1 p1b p2 p2b pz pzb q1 q1b q2 q2b gopowersense_clock
 xbias vdd vss iref en bias_en boost ib_core ib_vtoi ntau gopowersense_bias
 
@@ -36,7 +43,6 @@ cw_bias_en bias_en vss 30f
 cw_chop_en chop_en vss 10f
 cw_reset reset vss 30f
 cw_boost boost vss 10f
-cw_ready ready vss 10f
 cw_clk clk vss 20f
 cw_en en vss 20f
 cw_clk_rx clk_rx vss 20f

@@ -75,3 +75,17 @@ def test_garbled_waveform_fails():
     with pytest.raises(SystemExit) as stop:
         gain_figures.main([str(ROOT / "tests/cases/wake_garbled.txt")])
     assert "not a number" in str(stop.value) or "no column" in str(stop.value)
+
+
+def test_ready_time_given_for_chain_runs():
+    runs = [wake(vin) for vin in (-10e-3, 0.0, 10e-3)]
+    for columns in runs:
+        del columns["v(ready)"]
+    found = gain_figures.figures(runs, t_ready=1.07e-3)
+    assert found["gain_min_vv"] == pytest.approx(20.0, abs=0.02)
+
+
+def test_ready_time_at_a_wrong_edge_moves_the_boosted_read():
+    runs = [wake(vin, boost_gain=10.0) for vin in (-10e-3, 0.0, 10e-3)]
+    late = gain_figures.figures(runs, t_ready=1.6e-3)
+    assert late["gain_boost_min_vv"] > 15.0

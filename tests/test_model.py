@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gopowersense_model as model  # noqa: E402
 import model_bench  # noqa: E402
+import ngspice_runs  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
 UNIT = 0.25e-12
@@ -179,28 +180,28 @@ def test_density_below_the_chopper_fails():
 # the bench's reading of its runs
 
 def test_figures_are_read_by_name():
-    found = model_bench.figures("a = 1\n b = 2.5e-3\nnote\n", ["a", "b"], "deck")
+    found = ngspice_runs.figures("a = 1\n b = 2.5e-3\nnote\n", ["a", "b"], "deck")
     assert found == {"a": 1.0, "b": 2.5e-3}
 
 
 def test_missing_figure_fails():
     with pytest.raises(BenchError, match="prints no loop_gain_db"):
-        model_bench.figures("icore_ua = 3.5\n", ["icore_ua", "loop_gain_db"], "model_chain")
+        ngspice_runs.figures("icore_ua = 3.5\n", ["icore_ua", "loop_gain_db"], "model_chain")
 
 
 def test_garbled_figure_fails():
     with pytest.raises(BenchError, match="not a number"):
-        model_bench.figures("rl_ohm = 3.3e5x\n", ["rl_ohm"], "model_backend")
+        ngspice_runs.figures("rl_ohm = 3.3e5x\n", ["rl_ohm"], "model_backend")
 
 
 def test_log_with_an_error_fails():
     text = (ROOT / "tests/cases/model_chain_failed.txt").read_text()
     with pytest.raises(BenchError, match="failed"):
-        model_bench.figures(text, ["loop_gain_db"], "model_chain")
+        ngspice_runs.figures(text, ["loop_gain_db"], "model_chain")
 
 
 def test_figure_named_after_an_error_is_no_error():
-    assert model_bench.figures("gm_error_pct = 0.5\n", ["gm_error_pct"], "vtoi_gm") == {"gm_error_pct": 0.5}
+    assert ngspice_runs.figures("gm_error_pct = 0.5\n", ["gm_error_pct"], "vtoi_gm") == {"gm_error_pct": 0.5}
 
 
 def test_spice_numbers():
@@ -299,8 +300,15 @@ def test_bench_outside_signoff_fails(monkeypatch):
 
 
 def test_deck_takes_the_cells_from_the_netlist(tmp_path):
-    text = model_bench.prepare("benches/model_core.sp", "/h.spice", "/n.spice",
+    text = ngspice_runs.prepare("benches/model_core.sp", "/h.spice", "/n.spice",
                                {"gopowersense_core", "gopowersense_vtoi", "gopowersense_output_chopper"})
     lines = text.split("\n")
     assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
     assert not any(line.startswith(".include spice/") for line in lines)
+
+
+def test_deck_parameters_come_ahead_of_the_deck():
+    text = ngspice_runs.prepare("benches/gain_point.sp", "/h.spice", "/n.spice", set(), {"vd": "-0.01"})
+    lines = text.split("\n")
+    assert lines[3] == ".param vd=-0.01"
+    assert lines.index(".param vd=-0.01") < next(k for k, line in enumerate(lines) if "vinp" in line)

@@ -99,8 +99,9 @@ doc/design_review.rst.
 
 model/gopowersense_model.py describes the signal path as equations, one short function for each effect, and
 the `model` bench (scripts/model_bench.py) builds it at each corner from block simulations and compares it
-with the whole macro. The bench simulates the cells that signoff hands it in $SIGNOFF_NETLIST, so the core is
-the extracted one, and it runs every block deck in a folder of its own under the bench's run folder.
+with the analog chain. The bench simulates the cells that signoff hands it in $SIGNOFF_NETLIST, so the core is
+the extracted one, and it runs every deck in a folder of its own under the bench's run folder, the block decks
+one after another beside the two chain runs.
 
 | effect | equation | parameters and the deck that gives them |
 |---|---|---|
@@ -112,38 +113,38 @@ the extracted one, and it runs every block deck in a folder of its own under the
 | ripple | harmonics of the demodulated core output, times the back-end gain and the filter's response at each harmonic | benches/model_core.sp, benches/model_filter.sp |
 | noise | thermal density of the unchopped path folded down from each odd harmonic k of 20 kHz with weight 8/(pi k)^2, integrated from 0.1 to 100 Hz through one pole at the filter corner | .noise of benches/model_chain.sp, corner_filter |
 
-The bench then wakes the whole macro at 0 and +10 mV (benches/model_gain.sp, with the stimulus and transient of
-the gain bench) and reads each wake with scripts/gain_figures.py. gain_error_pct is the model's gain between
-those two points against the macro's, and inl_pct the largest distance of the model's transfer curve from its
+The bench then runs the analog chain at 0 and +10 mV (benches/gain_point.sp, the deck of the gain bench) and
+reads each run with scripts/gain_figures.py. gain_error_pct is the model's gain between those two points
+against the chain's, and inl_pct the largest distance of the model's transfer curve from its
 end-point line over -10 to +10 mV, in % of the curve's span. `make model` runs the bench at the three corners
 and writes the transfer curves (201 points with their INL), the noise densities and a summary to build/model.
 
 | figure | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 |
 |---|---|---|---|
-| gain of the whole macro, 0 to +10 mV | 19.665 V/V | 19.523 V/V | 19.273 V/V |
+| gain of the analog chain, 0 to +10 mV | 19.588 V/V | 19.542 V/V | 19.247 V/V |
 | gain of the model | 19.653 V/V | 19.549 V/V | 19.573 V/V |
 | front-end gain of the model, settling share in phase 1 and 2 | 19.502 V/V, 0.942 and 0.944 | 19.484 V/V, 0.940 and 0.941 | 19.472 V/V, 0.942 and 0.945 |
 | back-end gain of the model | 1.0075 | 1.0032 | 1.0046 |
-| offset, whole macro and model | -0.18 and -0.002 uV | 1.05 and -0.0005 uV | -0.46 and -0.004 uV |
-| ripple, whole macro and model | 122.9 and 145.0 uVpp | 141.4 and 195.7 uVpp | 89.3 and 135.0 uVpp |
+| offset, analog chain and model | -0.43 and -0.002 uV | -0.23 and -0.0005 uV | -1.83 and -0.004 uV |
+| ripple, analog chain and model | 131.6 and 145.0 uVpp | 148.4 and 195.7 uVpp | 96.3 and 135.0 uVpp |
 | ripple of the model through one ideal pole | 20.0 uVpp | 25.7 uVpp | 17.0 uVpp |
 | filter response at 20 kHz (model_filter) | -14.3 dB | -11.8 dB | -16.6 dB |
 | chopped noise floor and 0.1 to 100 Hz noise of the model | 80.9 nV/rtHz, 0.79 uVrms | 74.8 nV/rtHz, 0.73 uVrms | 90.4 nV/rtHz, 0.87 uVrms |
 
-These figures come from the runs named in the results above. At ff the model lies 1.55 % above the macro, the
-largest error of the three corners. Its front end is 0.3 % above the chopped average of its own core deck there
-(19.472 against 19.408 V/V), and the rest lies between the block decks and the macro. Both offsets are below
-the 0.2 mV of output that the decay fit resolves, about 10 uV at the input. The filter passes the chopper
-frequency with 14 dB of attenuation at tt, where one pole at its 235 Hz corner would give 39 dB, so the ripple
-that the model predicts through the filter's simulated response is seven to eight times the ripple through one
-ideal pole, and within a factor of 1.5 of the macro's. The noise figures cover the front end only, because the
-back end is not chopped and its own noise is not in the model.
+These figures come from `signoff sim signoff/gopowersense.toml model` at each corner with no mismatch, on
+the extracted core. At ff the model lies 1.69 % above the chain, the largest error of the three corners. Its
+front end is 0.3 % above the chopped average of its own core deck there (19.472 against 19.408 V/V), and the
+rest lies between the block decks and the chain. Both offsets are below the 0.2 mV of output that the decay
+fit resolves, about 10 uV at the input. The filter passes the chopper frequency with 14 dB of attenuation at
+tt, where one pole at its 235 Hz corner would give 39 dB, so the ripple that the model predicts through the
+filter's simulated response is seven to eight times the ripple through one ideal pole, and within a factor of
+1.4 of the chain's. The noise figures cover the front end only, because the back end is not chopped and its
+own noise is not in the model.
 
 The planted fault tests/faults/core_bias_code.patch exchanges the switch gates of two core current rows in
 the bias block, so the core runs at about 54 nA instead of 100 nA. The model's decks feed the core from the
-bench, so the model does not move, while the macro's gain falls to 19.226 V/V. On a patched copy the bench
-read 2.22 % at tt, a miss of model_gain that the gain rows (18 to 22 V/V) do not see. It was not run at ss
-and ff.
+bench, so the model does not move, while the chain's gain falls to 18.826 V/V. On a patched copy the bench
+read 4.39 % at tt, a miss of model_gain that the gain rows (18 to 22 V/V) do not see.
 
 ## Layout
 
