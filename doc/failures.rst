@@ -155,6 +155,13 @@ Back-end offset spread
    In the whole macro (``make mc``, 30 seeds a corner) the offset has mean and sigma of 0.4 and 54.9 uV at tt
    and 1.0 and 63.6 uV at ss, so |mean| plus 3 sigma is 165 and 192 uV against the 230 uV target, before 125
    and 145 uV of sigma on another draw. The 30-seed run at ff has not been made.
+   On the analog chain with the core extracted (``make mc``, 30 seeds a corner of the default draw) the offset
+   has mean and sigma of -3.7 and 68.0 uV at tt, -4.3 and 77.0 uV at ss and -2.6 and 58.1 uV at ff, so |mean|
+   plus 3 sigma is 208, 235 and 177 uV, close to the back-end chain's 203, 228 and 176 uV. The extracted
+   netlist draws other mismatch for the same seeds than the schematic, so the whole macro's 165 and 192 uV
+   above were a kinder draw. The V-to-I share has 60.0, 67.7 and 51.7 uV sigma and the filters 28.8, 34.4 and
+   22.7 uV. Every seed stays within the 250 uV of the row (146.7 uV at most, at ss), but ss is 5 uV above the
+   230 uV target, which stays open in signoff/pending.
 
 Back-end polarity
    The back-end chain first read -0.995 V/V because OUTP was wired to the filter fed by ioutn, while the filter
@@ -505,3 +512,11 @@ Shorter whole-macro runs
    ramp fit reads 17.24, 18.54, 18.89, 19.10 and 19.31 V/V for ramps ending at 2.0, 3.1, 3.6, 4.1 and
    5.1 ms, because the filter's shelf is not one pole and biases the fit of a short ramp, and a fit with two
    exponentials was worse. Not taken: typ keeps its 5.1 ms and stays the longest run, about 25 minutes.
+
+CI time after the analog chain
+   The clean-clone run of .ci/run with the analog chain took 2253 s against 5975 s before and the 30 minutes
+   aimed at. The rows took 1827 s and the faults 398 s after them. offset took 2130 s over its 30 runs (the
+   longest 274 s), gain 639 s over three runs of three chain runs each, ripple 438 s and the model bench 353
+   s. The whole-macro runs set the time: typ ran 1391 s from about 7 minutes in, and the wake run at ss 649 s,
+   the two runs over 10 minutes. The faults then rerun power at tt (396 s) and the model at three corners.
+   CI stays above 30 minutes until typ can ramp faster, which needs a filter that responds as one pole.

@@ -38,51 +38,56 @@ EN  ---------- sequencer --- bias_en, chop_en, reset, boost --- bias mirror <---
 ## Results
 
 The figures below come from one whole run of `signoff run signoff/gopowersense.toml` and
-`signoff run signoff/gopowersense_core.toml` by .ci/run in a clean clone, at the three corners (tt_027C_1v80,
-ss_000C_1v62 at 1.62 V and 0 C with high resistance and capacitance, ff_070C_1v98 at 1.98 V and 70 C with low
-resistance and capacitance). Every row simulates the extracted core (layout/gopowersense_core.py, capacitance
-only). The other leaves are their schematics with estimated wire loads on the nets between blocks, and the
-sequencer is the netlist that Yosys maps onto the kit's sky130_fd_sc_hd cells, simulated on their
-transistor-level models.
+`signoff run signoff/gopowersense_core.toml` by .ci/run in a clean clone with an empty HOME, at the three
+corners (tt_027C_1v80, ss_000C_1v62 at 1.62 V and 0 C with high resistance and capacitance, ff_070C_1v98 at
+1.98 V and 70 C with low resistance and capacitance). Every row simulates the extracted core
+(layout/gopowersense_core.py, capacitance only). The other leaves are their schematics with estimated wire
+loads on the nets between blocks. wake, startup, function, function_typical, power and powerdown simulate the
+whole macro, whose sequencer is the netlist that Yosys maps onto the kit's sky130_fd_sc_hd cells, simulated on
+their transistor-level models. offset, gain, ripple and the model's comparison simulate the analog chain
+(benches/chain.spice), every block but the sequencer, whose four lines the bench drives at the CLK edges of the
+wake table through the output stage of the flip-flops that drive them in the macro. signoff prints 'met on the
+schematic' for every row of this configuration, while the run folders' cells.spice show the extracted core.
 
 <!-- results table, written by scripts/datasheet.py -->
-| row | limit | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 | status |
+| row | limit | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 | source |
 |---|---|---|---|---|---|
-| offset (10 seeds a corner) | -250 to 250 uV | -51.4 to +159.3 uV | -62.5 to +181.2 uV | -43.3 to +134.1 uV | met |
-| gain_low, gain_high | 18 to 22 V/V | 19.67 and 19.79 V/V | no value | no value | runs stopped at 30 minutes |
-| ripple | at most 400 uVpp | 120.8 uVpp | 138.0 uVpp | 86.1 uVpp | met |
-| noise at 20 kHz | at most 150 nV/rtHz | 83.8 nV/rtHz | 78.9 nV/rtHz | 91.5 nV/rtHz | met |
-| power | at most 16 uW | 14.7 uW | | | met (tt only) |
-| powerdown | at most 20 nA | 8.9 nA | | | met (tt only) |
-| powerdown_hot (stretch) | at most 200 nA | | | 11.9 nA | met |
-| wake | at most 2 ms | 1.20 ms | 1.20 ms | 1.25 ms | met |
-| startup | at most 300 us | 200 us | 200 us | 200 us | met |
-| function | 180 to 220 mV | 195.9 mV | 195.2 mV | 193.1 mV | met |
-| function_typical | 18 to 22 V/V | 19.32 V/V | | | met (tt only) |
-| phase_margin | at least 45 deg | 83.3 deg | 83.9 deg | 82.7 deg | met |
-| phase_margin_common | at least 45 deg | 67.7 deg | 67.2 deg | 68.2 deg | met |
-| core_gain (core alone, gopowersense_core.toml) | 18 to 22 V/V | 18.99 V/V | 19.02 V/V | 18.89 V/V | met |
-| model_gain (model against the macro, 0 to +10 mV) | -2 to 2 % | -0.06 % | +0.14 % | +1.55 % | met |
-| linearity (stretch, from the model) | at most 0.5 % FS | 0.047 % FS | 0.034 % FS | 0.123 % FS | met |
-| sequencer_bench, sequencer_reset | at most 0 | 0 and 0 | | | met in `make sequencer` (Icarus, no corner), not in a whole run yet |
-| flow_violations, flow_slack_slow, flow_slack_fast | at most 0, at least 0 ns, at least 0 ns | 0, 0.677 ns, 0.207 ns | | | met in `make flow` (slow and fast Liberty, no corner), not in a whole run yet |
+| offset | -250 to 250 uV | -68.3 to 99.9 | -72.6 to 116.5 | -62.7 to 83.1 | transistors, core extracted |
+| gain_low | at least 18 V/V | 19.59 | 19.53 | 19.24 | transistors, core extracted |
+| gain_high | at most 22 V/V | 19.60 | 19.54 | 19.25 | transistors, core extracted |
+| function | 180 to 220 mV | 195.7 | 195.3 | 192.4 | transistors, core extracted |
+| function_typical | 18 to 22 V/V | 19.30 |  |  | transistors, core extracted |
+| ripple | at most 400 uVpp | 128.9 | 145.0 | 92.7 | transistors, core extracted |
+| noise | at most 150 nV/rtHz | 83.8 to 83.8 | 78.9 to 78.9 | 91.5 to 91.5 | transistors, core extracted |
+| power | at most 16 uW | 14.7 |  |  | transistors, core extracted |
+| powerdown | at most 20 nA | 8.8 |  |  | transistors, core extracted |
+| powerdown_hot | at most 200 nA |  |  | 11.8 | transistors, core extracted |
+| wake | at most 2 ms | 1.15 | 1.20 | 1.15 | transistors, core extracted |
+| startup | at most 300 us | 200 | 200 | 200 | transistors, core extracted |
+| phase_margin | at least 45 deg | 83.3 | 83.9 | 82.7 | transistors, core extracted |
+| phase_margin_common | at least 45 deg | 67.7 | 67.2 | 68.2 | transistors, core extracted |
+| core_gain | 18 to 22 V/V | 18.99 | 19.02 | 18.89 | extracted core |
+| model_gain | -2 to 2 % | 0.33 | 0.04 | 1.69 | model and transistors |
+| linearity | at most 0.5 % FS | 0.047 | 0.034 | 0.123 | model |
+| sequencer_bench | at most 0 | 0 |  |  | RTL in Icarus |
+| sequencer_reset | at most 0 | 0 |  |  | RTL in Icarus |
+| flow_violations | at most 0 | 0 |  |  | routed sequencer |
+| flow_slack_slow | at least 0 ns | 0.677 |  |  | routed sequencer, OpenSTA |
+| flow_slack_fast | at least 0 ns | 0.207 |  |  | routed sequencer, OpenSTA |
 <!-- end of results table -->
 
 Every figure in the table is from the extracted core, except the sequencer's and the flow's. The model_gain and
-linearity rows come from `signoff sim signoff/gopowersense.toml model` at each corner, the model built from
-block runs on the extracted core and the other leaves' schematics, against the whole macro as that bench
-simulates it, on the circuits before the two changes below. The gain runs at ss and ff of the whole run were
-stopped by signoff's default limit of 30 minutes a run, so their cells are empty; each whole-macro bench now has
-a `minutes` limit of 60 or 90. Since that run every whole-macro deck integrates by Gear with a 1 us step limit
-and the clock block has its idle gate on the driven phases again (doc/failures.rst), so the table is due to be
-written again by `make datasheet` from the next whole run.
+linearity rows compare the model, built from block runs on the extracted core and the other leaves'
+schematics, with the analog chain at the same corner.
 
-On 30 seeds a corner (`make mc`, on the schematic core, whose share of the offset stays within 1 uV extracted
-as well) the offset has mean and sigma of 0.4 and 54.9 uV at tt, 1.0 and 63.6 uV at ss and -0.3 and 45.8 uV at
-ff, so |mean| plus 3 sigma is 165, 192 and 138 uV. The extracted netlist draws other mismatch for the same
-seeds, so the ten seeds a corner of the signoff run are a fresh draw. READY rises 1029.0 us after EN in every
-seed. The ripple is four times what it was on the schematic (25.4 and 38.8 uVpp at tt and ss), which
-doc/failures.rst records as open.
+On 30 seeds a corner (`make mc`, the analog chain with the core extracted) the offset has mean and sigma of
+-3.7 and 68.0 uV at tt, -4.3 and 77.0 uV at ss and -2.6 and 58.1 uV at ff, so |mean| plus 3 sigma is 208, 235
+and 177 uV, and every seed lies within 146.7 uV. The V-to-I share has 60.0, 67.7 and 51.7 uV of sigma, the
+filters 28.8, 34.4 and 22.7 uV and the front end below 0.3 uV. Earlier, on the whole macro with the schematic
+core, the same target read 165 and 192 uV at tt and ss and 138 uV at ff, on another draw of mismatch. The 235 uV
+at ss lies above the 230 uV target and is open in signoff/pending. READY rises 1029.0 us after EN in every
+whole-macro run. The ripple is four times what it was on the schematic (25.4 and 38.8 uVpp at tt and ss),
+which doc/failures.rst records as open.
 
 ![typical ramp](doc/plots/typ.png)
 
@@ -240,26 +245,41 @@ The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `m
 
 ## Bench time
 
-Wall seconds of each bench in the last clean-clone run of .ci/run, from the run folders' file times, summed over
-its corners and seeds, with signoff running up to eight ngspice runs at once with one thread each. signoff
-starts the runs in the order of the rows in the limits file, so the 30 offset runs go first and the gain, wake
-and typ runs start late. That run took 3971 s (66 min) and failed only on the two gain runs that signoff stopped
-at 30 minutes. The first clean-clone run with the extracted core took 2791 s (47 min) against the 30 minutes
-aimed at. doc/failures.rst records what was tried to shorten it.
+The clean-clone run of .ci/run above took 2253 s (37.5 min) against the 30 minutes aimed at: 1827 s of rows,
+398 s of faults after them and the rest in the build, pytest and the core's configuration. Wall seconds of each
+bench in that run, from the run folders' file times, summed over its corners and seeds, with signoff running up
+to eight runs at once. Each ngspice run has one thread, and each gain run starts three ngspice runs at once.
 
-| bench | runs | wall time (s) | longest run (s) |
+| bench | deck | runs | wall time (s) | longest run (s) |
+|---|---|---|---|---|
+| offset | analog chain, 1.05 ms | 30 | 2130 | 274 (ff, seed 6) |
+| wake | whole macro, 2.0 ms | 3 | 1889 | 649 (ss) |
+| typ | whole macro, 5.1 ms | 1 | 1391 | 1391 |
+| powerdown | whole macro, 1.95 ms | 2 | 1045 | 524 (tt) |
+| gain | analog chain, 2.2 ms, one run a point | 3 | 639 | 234 (tt) |
+| power | whole macro, 1.3 ms | 1 | 490 | 490 |
+| ripple | analog chain, 1.55 ms | 3 | 438 | 157 (tt) |
+| model | block decks and the analog chain at two points | 3 | 353 | 130 (tt) |
+| flow | stock OpenROAD flow | 1 | 80 | 80 |
+| noise, stability | held analog chain, .noise and .ac | 6 | 32 | 7 |
+| faults | power at tt, model at three corners, sequencer | 5 | 719 | 396 (power) |
+
+typ is the longest run and, dispatched about 7 minutes in because signoff starts the runs in the order of
+the rows, ends the rows. It ramps the input over 4 ms, because on shorter ramps the filter's shelf biases the
+fit (doc/failures.rst, Run time). typ and the wake run at ss are the two runs longer than 10 minutes. The run
+before the analog chain took 5975 s.
+
+At tt_027C_1v80 with no mismatch the analog chain and the whole macro agree as follows (`signoff sim` with
+`--samples 0`, the whole macro from the offset, gain and ripple decks as they stood before the chain, the gain
+one wake a run):
+
+| figure | analog chain | whole macro | difference |
 |---|---|---|---|
-| offset | 30 | 12881 | 1479 (ff, one of three seeds at ff that ran 15 to 25 minutes) |
-| gain | 3 | about 5400 | 1786 (tt), ss and ff stopped at about 1800 |
-| wake | 3 | 2805 | 969 |
-| ripple | 3 | 1482 | 519 |
-| typ | 1 | 1284 | 1284 |
-| powerdown | 2 | 968 | 507 |
-| power | 1 | 395 | 395 |
-| stability | 3 | 18 | 8 |
-| noise | 3 | 9 | 3 |
-| core (gopowersense_core.toml) | 3 | under 20 | under 10 |
+| vos_uv | -0.201 uV | -0.150 uV | 0.05 uV |
+| gain_min_vv, gain_max_vv | 19.588, 19.596 V/V | 19.588, 19.592 V/V | 0.00 %, 0.02 % |
+| ripple_uvpp | 128.9 uVpp | 120.9 uVpp | 6.6 % |
+| ngspice analysis time of the offset deck | 48.6 s (default charge tolerance) | 286.7 s (1e-16) | |
 
-The model bench has not run in a whole run yet. With `signoff sim`, one corner a run and two runs at once, it
-took 12.1, 13.5 and 24.1 CPU minutes at tt, ss and ff, nearly all of it in its two wakes of the whole macro.
-Its planted fault reruns it at every corner.
+The chain drives each sequencer line through the kit flip-flop's output stage. With a 10 ns edge through
+1 kOhm instead it read 84.7 uVpp of ripple, because the reset release leaves another charge on Cf
+(doc/failures.rst).
