@@ -87,7 +87,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.waveforms:
-            needed = ["time", "vin", "vout"] + ([] if args.t_ready else ["v(ready)"])
+            needed = ["time", "vin", "vout"] + (["v(ready)"] if args.t_ready is None else [])
             runs, t_ready = [read(path, needed) for path in args.waveforms], args.t_ready
         else:
             runs, t_ready = chain_points(POINTS, "gain", ngspice_runs.environment())

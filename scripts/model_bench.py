@@ -19,6 +19,7 @@ from gain_figures import point, slopes  # noqa: E402
 from ngspice_runs import BenchError  # noqa: E402
 from waveforms import CHOPPER_PERIOD, WaveformError, period_averages, read  # noqa: E402
 
+# block decks and the figures the model takes from each
 BLOCKS = {
     "vtoi_gm": ("benches/blocks/vtoi_gm.sp", ["rdeg_ohm", "gm_error_pct", "i0_ua"]),
     "corner_filter": ("benches/blocks/corner_filter.sp", ["af_normal", "fc_normal_hz"]),
