@@ -43,12 +43,15 @@ sequencer: $(SEQUENCER)
 corners: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --out build/corners | tee build/corners.log
 
-# 30 seeds a corner of the default draw, judged by mean and sigma
+# offset on 30 seeds a corner of the default draw and ripple on 10, judged by mean, sigma and the largest
 mc: $(SEQUENCER) $(GDS)
+	mkdir -p build/mc
 	for corner in $(subst $(comma), ,$(CORNERS)); do \
-	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out build/mc/$$corner | tee build/mc.$$corner.log; \
+	  signoff sim $(CONFIG) offset --corner $$corner --samples 30 --out build/mc/offset/$$corner | tee build/mc/offset.$$corner.log; \
+	  signoff sim $(CONFIG) ripple --corner $$corner --samples 10 --out build/mc/ripple/$$corner | tee build/mc/ripple.$$corner.log; \
 	done
-	$(PYTHON) scripts/mc_summary.py build/mc/* | tee build/mc/summary.txt
+	$(PYTHON) scripts/mc_summary.py build/mc/offset/* | tee build/mc/summary.txt
+	$(PYTHON) scripts/mc_summary.py build/mc/ripple/* --bench ripple --figures ripple_uvpp | tee -a build/mc/summary.txt
 
 blocks: $(SEQUENCER) $(GDS)
 	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNERS) --schematic --out build/blocks | tee build/blocks.log

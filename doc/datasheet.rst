@@ -164,7 +164,8 @@ The figures below were simulated at three corners: tt_027C_1v80 (typical, 1.8 V,
 capacitance). Every whole-macro figure simulates the core's extracted layout (capacitance only), the other
 leaves from their schematics with estimated wire loads between blocks, and the sequencer as the kit's
 transistor-level cells. The noise figure is an estimate from .noise of the unchopped path, since ngspice has no
-periodic noise analysis and its devices are silent in transient.
+periodic noise analysis and its devices are silent in transient. The 0.1 to 100 Hz noise counts the chopped
+front end only. The V-to-I and the filters are not chopped, and their own noise in that band is not estimated.
 
 .. include:: datasheet_tables.rst
 

@@ -149,7 +149,9 @@ Their failing cases are figures of those runs and of that calculation.
      - moderate
      - Itau from IREF by a ratio of matched units, one master unit identical to the filter units, and the
        16:1 of boost made on the feed side by sixteen equal devices. Designed and measured on the block
-       benches, but not in the macro yet, because its master loop rings in the analog chain (doc/failures.rst).
+       benches, but not in the macro yet, because its master loop rings in the analog chain. A second block
+       without the ringing met the corner with a 36 pF state capacitor, but the output then creeps after
+       READY for longer than the wake deck reads (doc/failures.rst).
      - corner_filter prints fc_normal_hz and fc_boost_hz at each corner. Open in signoff/pending as
        filter_corner.
    * - F5
@@ -191,6 +193,25 @@ Their failing cases are figures of those runs and of that calculation.
        not in the macro yet.
      - bias_currents prints the ntau settling after bias_en and after boost release. Row wake at every
        corner.
+   * - G1
+     - Filter shelf. In normal mode at tt the response is -5.1 dB at 1 kHz, -6.2 dB at 10 kHz and -14.3 dB at
+       20 kHz against 1 Hz, because the gain node, the input device's 16 pF gate charged by Igain alone, lags
+       the input node. The first -3 dB crossing was read as the corner, and the loop through the input node
+       resonates near 7 kHz.
+     - serious
+     - Not fixed. Six variants were simulated, and the two that give one pole to 20 kHz (a capacitor from the
+       input node to the gain node) fail at the boost release, because that capacitor's charge depends on the
+       mode and can only change through the gain follower (doc/failures.rst, Filter shelf and input-node
+       resonance). Open in signoff/pending as filter_response.
+     - corner_filter sweeps both modes from 1 Hz to 1 MHz and prints fc_normal_hz, fc_boost_hz,
+       h_20k_normal_db, shelf_db (the largest excess over one pole at the measured corner up to 20 kHz) and Af
+       in both modes. The model bench takes its filter response from the same deck.
+   * - G2
+     - Ripple judged on the nominal draw only. Ripple follows the OTA's output offset, and a 3 sigma seed
+       was estimated at 300 uVpp at tt and 390 uVpp at ss against 400 uVpp.
+     - moderate
+     - Ripple is run on 10 seeds a corner by ``make mc`` and recorded by mean, sigma and largest.
+     - ``make mc`` (build/mc/summary.txt), figures in the README.
    * - G3
      - CI time. Every row bench simulated the whole macro at about 250 CPU seconds a simulated millisecond,
        most of it in the sequencer's 44 kit cells with their 1e-16 charge tolerance, so a clean-clone run

@@ -168,6 +168,45 @@ Back-end polarity
    does not invert. OUTP is now taken from the filter fed by ioutp. Gain -0.995 before, +0.995 after
    (backend_chain, tt).
 
+Filter shelf and input-node resonance
+   The normal-mode response is not one pole. corner_filter at tt reads fc_normal_hz 234.9 (the first -3 dB
+   crossing), shelf_db 26.9 and h_20k_normal_db -14.3, and a pair of filters fed differentially from a bench
+   unit at 0.5 nA reads 100.3 Hz, a 32.2 dB excess over one pole and -18.2 dB at 20 kHz. The gain node is the
+   16 pF gate of the input device and is charged only by the gain follower at Igain, so its pole
+   Igain / (n UT Cg) sits about 500 times below the input node's own loop, which is closed through the input
+   device. The loop resonates near 7 kHz, and the state path sees the gain node's lag as a zero. The state
+   follower's 3 to 6 pF of gate-source capacitance against the 36 pF state node adds a floor near -25 dB.
+   Six attempts, all on scratch copies of the filter with a bench unit on ntau and not kept:
+
+   - A 46 pF capacitor from the input node to the gain node, a level follower (lvt, body on source) between
+     the input node and the follower gates, single 392/10 um followers and a 46 pF state capacitor at 1 nA.
+     The AC response met the target: 97.1 to 102.2 Hz, at most 1.9 dB above one pole and -44.4 to -46.6 dB
+     at 20 kHz at tt, ss and ff for 0.4 and 0.7 uA, boost ratio 14.7 to 15.3, Af step below 0.03 %. The
+     boost release failed: the differential output of the pair went from 100 mV to 274 mV 0.5 ms after the
+     release and was still at 144 mV 3 ms after it, and in the analog chain the outputs stayed at zero until
+     READY (ripple 501 uVpp). The followers' gate-source voltage moves by n UT ln 16 between modes, so the
+     capacitor's charge must change by about 0.2 V times 46 pF, and the only DC path into the gain node is
+     the gain follower, whose current sets Af. The charge moves with a time constant Cc n UT / Igain of
+     1.6 ms, and 0.2 mV left on the capacitor is a 0.5 % output error.
+   - The same capacitor onto the input device's gate, with 1 MOhm of res_high_po from the gain node to that
+     gate. The AC response was the same, and the output reached 368 mV after the release and 200 mV 3 ms
+     later, 273 mV with ntau ramped over 300 us. The charge still passes through the gain follower.
+   - The input device diode-connected, with the gain current from a pfet mirror of one unit into a
+     diode-connected gain device k = 4 to 12 times wider. Af came out 1.25 to 1.62, the k Igain that passes the
+     input device moved the output by 26 % between modes, and the gain side lost the junction match to the
+     state node that keeps Af steady against leakage at 70 C. Not pursued.
+   - The gain follower and its sink at k = 8, a 100/20 um pfet capacitor on the state node, 2 nA of Itau and
+     up to 80 pF from the input node to ground: at best 9.5 dB above one pole and -40.7 dB at 20 kHz at tt,
+     with eight units per filter on ntau.
+   - The state follower's gate-source capacitance neutralized from the other filter's input node: 3.9 dB at
+     one dummy size, 7.7 to 13.7 dB within 25 % of it.
+   - A triode nfet between the state node and the output device's gate, to cancel the gain node's zero: the
+     corner fell to 17 to 95 Hz and the excess grew to 24 to 40 dB, because the resonance stays.
+
+   With the boost scaling both currents, the gain node needs either a capacitive path from the input side,
+   whose charge then depends on the mode, or about 500 times more drive. The filter is unchanged, and the
+   response is open in signoff/pending as filter_response.
+
 Bias and clock
 --------------
 
@@ -222,6 +261,20 @@ Filter corner from a feed in another inversion level
      time a seed for the offset bench and 550 s for the power bench, against about 135 s and 190 s with the
      committed bias block, with about seven ngspice runs sharing the eight cores. The block was not taken into the macro for that reason; the
      ringing master loop is the fault to mend first.
+   - A second matched-unit block at IREF/100 (one copy of the IREF diode into a 4:1 nfet turnaround, a
+     twenty-five-unit feed diode, sixteen feed units of which fifteen go to VSS in normal mode, a master
+     identical to a filter unit, a timed kick on the feed gate after EN) settled without ringing: 0.995, 0.983
+     and 1.007 nA a unit in normal mode and 15.8, 15.6 and 16.0 nA boosted at tt, ss and ff, within 2 % 146,
+     139 and 140 us after bias_en and 469, 579 and 318 us after the boost release, 0.78, 0.75 and 0.82 uA of
+     supply (bias_currents with the load of a changed filter). With the state capacitor at 36 pF,
+     corner_filter read 112.2, 109.4 and 114.4 Hz, a boost ratio of 14.7, 14.6 and 14.5, -9.5 % for 10 % less
+     IREF and -18.1, -16.9 and -19.2 dB at 20 kHz, and the analog chain at tt 90.7 uVpp of ripple and 1.2 uV of
+     offset. The wake failed to read: at a 100 Hz corner the output creeps after READY (194.3 mV at 1.2 ms,
+     195.0 at 2 ms and 195.75 at 6 ms in a 6 ms run of the analog chain at tt), and the decay fit over the
+     wake deck's 2 ms gives 198.6 mV, so the whole-macro run never came within 2 mV of it. The fit comes
+     within 0.5 mV of the 6 ms value only from runs of 3.5 ms or more (198.9, 197.1, 196.3 and 196.1 mV for
+     runs ending at 2.0, 3.0, 3.5 and 4.0 ms). Not taken, because the wake row would need a deck about twice
+     as long and the gain and typical ramp fits were not run at the slower corner.
 
 Clock idle phase inverted and short gaps
    pz and pzb came out swapped, so q1 was low while idle, and the non-overlap gap was 12 ns. The idle drivers

@@ -223,6 +223,8 @@ def tables(found, locked, shares, summary, area, sources):
         ("model_noise_uv", "noise from 0.1 to 100 Hz (uVrms)", 3),
         ("model_fc_normal_hz", "filter corner, normal mode (Hz)", 1),
         ("model_fc_boost_hz", "filter corner, boosted (Hz)", 0),
+        ("model_filter_20k_db", "filter response at 20 kHz (dB)", 1),
+        ("model_shelf_db", "largest excess over one pole to 20 kHz (dB)", 1),
     )
     lines = []
     for key, name, digits in names:

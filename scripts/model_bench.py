@@ -22,12 +22,12 @@ from waveforms import CHOPPER_PERIOD, WaveformError, period_averages, read  # no
 # block decks and the figures the model takes from each
 BLOCKS = {
     "vtoi_gm": ("benches/blocks/vtoi_gm.sp", ["rdeg_ohm", "gm_error_pct", "i0_ua"]),
-    "corner_filter": ("benches/blocks/corner_filter.sp", ["af_normal", "fc_normal_hz"]),
+    "corner_filter": ("benches/blocks/corner_filter.sp",
+                      ["af_normal", "fc_normal_hz", "fc_boost_hz", "h_20k_normal_db", "shelf_db"]),
     "backend_chain": ("benches/blocks/backend_chain.sp", ["offset_in", "gain_backend"]),
     "model_core": ("benches/model_core.sp", ["c_unit_ff"]),
     "model_chain": ("benches/model_chain.sp", ["icore_ua", "loop_gain_db", "ugf_signal_hz"]),
     "model_backend": ("benches/model_backend.sp", ["rl_ohm"]),
-    "model_filter": ("benches/model_filter.sp", ["attenuation_20k_db"]),
 }
 
 # the core deck's timing and source
@@ -248,7 +248,7 @@ def build(folder, netlist, blocks):
     # ripple
     period = demodulated_period(read(core / "model_core_10.txt", ["time", "vdem"]))
     corner = blocks["corner_filter"]["fc_normal_hz"]
-    filtered = read(folder / "model_filter" / "model_filter.txt", ["frequency", "h_real", "h_imag"])
+    filtered = read(folder / "corner_filter" / "corner_filter_normal.txt", ["frequency", "h_real", "h_imag"])
     amplitudes = model.harmonics(period)
     amplitudes = amplitudes[:int(filtered["frequency"][-1] / model.CHOP_FREQUENCY)]
     harmonic = np.arange(1, len(amplitudes) + 1) * model.CHOP_FREQUENCY
@@ -275,7 +275,10 @@ def build(folder, netlist, blocks):
         "model_offset_uv": offset * 1e6,
         "model_ripple_uvpp": ripple * 1e6,
         "model_ripple_one_pole_uvpp": ripple_one_pole * 1e6,
-        "model_filter_20k_db": blocks["model_filter"]["attenuation_20k_db"],
+        "model_fc_normal_hz": corner,
+        "model_fc_boost_hz": blocks["corner_filter"]["fc_boost_hz"],
+        "model_filter_20k_db": blocks["corner_filter"]["h_20k_normal_db"],
+        "model_shelf_db": blocks["corner_filter"]["shelf_db"],
         "model_noise_floor_nv": floor * 1e9,
         "model_noise_uv": model.integrated_noise(floor, corner=corner) * 1e6,
         "unchopped_noise_20k_nv": float(np.interp(20e3, frequency, total_in)) * 1e9,

@@ -11,7 +11,8 @@ RECORDS = ("model_transfer.csv", "model_noise.csv", "model_figures.csv")
 SUMMARY = (
     "transistor_gain_vv", "model_gain_vv", "gain_error_pct", "inl_pct", "transistor_offset_uv",
     "model_offset_uv", "transistor_ripple_uvpp", "model_ripple_uvpp", "unchopped_noise_20k_nv",
-    "model_noise_floor_nv", "model_noise_uv",
+    "model_noise_floor_nv", "model_noise_uv", "model_fc_normal_hz", "model_fc_boost_hz", "model_filter_20k_db",
+    "model_shelf_db",
 )
 
 

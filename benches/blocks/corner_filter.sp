@@ -1,4 +1,4 @@
-filter corner and dc gain from the bias block's ntau in normal and boost mode
+filter response, corner and dc gain from the bias block's ntau in normal and boost mode
 .include spice/gopowersense_bias.spice
 .include spice/gopowersense_filter.spice
 
@@ -25,7 +25,7 @@ iinput vdd iin dc 0.4u ac 1
 xfilter vdd 0 iin out ntau preset bias_en gopowersense_filter
 cload out 0 2p
 
-* igain and itau units of the second filter, bench fixtures
+* ntau load of the second filter, bench fixtures
 vdrain drain 0 0.5
 xunit_a1 drain ntau u1_1 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_b1 u1_1 ntau u1_2 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
@@ -44,6 +44,8 @@ xrref ref 0 0 sky130_fd_pr__res_high_po w=1 l=1026
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let supply = v(vdd)
 set supply_v = $&supply
@@ -66,24 +68,46 @@ foreach iref_na 100 90
     let itau = abs(i(vdrain)) / 2
     set af_$mode = $&af
     set itau_$mode = $&itau
-    ac dec 40 1 1e5
-    let gain_db = db(v(out))
-    meas ac gain_low find gain_db at=1
-    let target = gain_low - 3.0103
-    meas ac fc when gain_db=target fall=1
+
+    * whole response from 1 Hz to well past the chopper's harmonics, against its value at 1 Hz
+    ac dec 40 1 1e6
+    let h = v(out) / v(out)[0]
+    let gain_db = db(h)
+    meas ac fc when gain_db=-3.0103 fall=1
     set fc_$mode = $&fc
+    if $iref_na eq 100
+      let one_pole_db = -10 * log10(1 + (real(frequency) / fc)^2)
+      let excess_db = gain_db - one_pole_db
+      meas ac shelf max excess_db from=$&fc to=20e3
+      meas ac shortfall min excess_db from=$&fc to=20e3
+      meas ac h_20k find gain_db at=20e3
+      set shelf_$mode = $&shelf
+      set shortfall_$mode = $&shortfall
+      set h_20k_$mode = $&h_20k
+      let h_real = real(h)
+      let h_imag = imag(h)
+      set response_file = corner_filter_{$mode}.txt
+      wrdata $response_file h_real h_imag
+    end
   end
   if $iref_na eq 100
     let itau_normal_na = $itau_normal*1e9
     let itau_boost_na = $itau_boost*1e9
+    let af_step_pct = 100 * ($af_normal / $af_boost - 1)
+    let fc_ratio = $fc_boost / $fc_normal
     echo "itau_normal_na = $&itau_normal_na"
     echo "itau_boost_na = $&itau_boost_na"
     echo "af_normal = $af_normal"
     echo "af_boost = $af_boost"
+    echo "af_step_pct = $&af_step_pct"
     echo "fc_normal_hz = $fc_normal"
     echo "fc_boost_hz = $fc_boost"
-    let fc_ratio = $fc_boost / $fc_normal
     echo "fc_ratio = $&fc_ratio"
+    echo "h_20k_normal_db = $h_20k_normal"
+    echo "h_20k_boost_db = $h_20k_boost"
+    echo "shelf_db = $shelf_normal"
+    echo "shortfall_db = $shortfall_normal"
+    echo "shelf_boost_db = $shelf_boost"
     set fc_normal_nominal = $fc_normal
     set fc_boost_nominal = $fc_boost
   else

@@ -115,7 +115,7 @@ one after another beside the two chain runs.
 | settling after each chopper edge | 1 - sum of a tau (1 - exp(-T/2tau)) / (T/2) | two exponentials fitted to every half period of the chopped core at +10 mV, benches/model_core.sp |
 | back end | 2 RL Af / Rdeg (1 + gm error), bent by the V-to-I's own transfer curve | vtoi_gm, corner_filter (Af in normal mode), benches/model_backend.sp |
 | offset | Rs q f_ch for the charge q that the input chopper pumps through the source each period, plus the back end's offset divided by the front-end gain | pin currents of benches/model_core.sp at 0 mV, backend_chain |
-| ripple | harmonics of the demodulated core output, times the back-end gain and the filter's response at each harmonic | benches/model_core.sp, benches/model_filter.sp |
+| ripple | harmonics of the demodulated core output, times the back-end gain and the filter's response at each harmonic | benches/model_core.sp, the normal-mode sweep of corner_filter |
 | noise | thermal density of the unchopped path folded down from each odd harmonic k of 20 kHz with weight 8/(pi k)^2, integrated from 0.1 to 100 Hz through one pole at the filter corner | .noise of benches/model_chain.sp, corner_filter |
 
 The bench then runs the analog chain at 0 and +10 mV (benches/gain_point.sp, the deck of the gain bench) and
