@@ -210,7 +210,9 @@ Their failing cases are figures of those runs and of that calculation.
      - Ripple judged on the nominal draw only. Ripple follows the OTA's output offset, and a 3 sigma seed
        was estimated at 300 uVpp at tt and 390 uVpp at ss against 400 uVpp.
      - moderate
-     - Ripple is run on 10 seeds a corner by ``make mc`` and recorded by mean, sigma and largest.
+     - Ripple is run on 10 seeds a corner by ``make mc`` and recorded by mean, sigma and largest: 137.8,
+       22.9 and 184.2 uVpp at tt, 158.1, 28.4 and 217.0 uVpp at ss and 99.1, 16.7 and 129.8 uVpp at ff.
+       Within the row, but above 100 uVpp, open as ripple_mc with G1.
      - ``make mc`` (build/mc/summary.txt), figures in the README.
    * - G3
      - CI time. Every row bench simulated the whole macro at about 250 CPU seconds a simulated millisecond,

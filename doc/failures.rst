@@ -276,6 +276,25 @@ Filter corner from a feed in another inversion level
      runs ending at 2.0, 3.0, 3.5 and 4.0 ms). Not taken, because the wake row would need a deck about twice
      as long and the gain and typical ramp fits were not run at the slower corner.
 
+     The attempts on the way to that block, all on its own bench at tt unless said:
+
+     - With a five-unit feed diode at 5 nA the feed gate was still at 1.05 V 900 us after EN. The feed is now
+       enabled by EN with a 25-unit diode and a timed kick, and the gate settles within 1 mV 40 us after EN.
+     - Ratios across the kit's width bins were wrong: four IREF-diode copies in series gave +9.8 to +13.7 %, a
+       w=1 l=8 row 63 nA instead of 25 nA, and one w=100 diode against w=4 units 1.456 nA a unit instead of
+       0.986 nA. Only identical w=4 l=20 units in every ratio, and a cascoded turnaround (+5 % without it),
+       gave 1.004 nA.
+     - A start-up helper switch with its gate 1 mV below its source leaked 5.5 nA into the master's drain,
+       and the boosted unit read 21.6 to 23.9 nA. Moved, 15.84 nA.
+     - The helper alone overshot by 13 to 420 % after bias_en, because the feed integrates while the master's
+       stack fills (about 40 us). A timed window holding ntau just below its boosted level gave 0.3 to 0.8 %.
+     - After the boost release a pure integrator undershot by 36 % (3 pF) or left -2.7 % at 1 ms (5 pF), a
+       PI loop sat between 8 to 57 % undershoot and 300 to 580 us tails, and a body-tied lvt follower gave
+       257 us at tt with 9 % undershoot at ff. An ideal step of ntau alone takes 283 to 303 us to 2 %,
+       because of the unit stack's own lag.
+     - The first cut ran the analog chain 48 % longer than the committed block (92.4 s against 62.4 s); the
+       kept one ran 19.5 % longer.
+
 Clock idle phase inverted and short gaps
    pz and pzb came out swapped, so q1 was low while idle, and the non-overlap gap was 12 ns. The idle drivers
    were rewired and the delay inverters lengthened to L = 10 um. Gaps 12 ns before, 32 to 67 ns over the three

@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import plot_run  # noqa: E402
-from waveforms import WaveformError, read  # noqa: E402
+from waveforms import WaveformError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_027C_1v80", "ss_000C_1v62", "ff_070C_1v98")
@@ -252,12 +252,33 @@ def replace_readme(path, table):
     return text[:start + len(README_START)] + "\n" + table + "\n" + text[end:]
 
 
+def records(path, needed):
+    """Columns of a comma-separated model record by name; a missing file, column or number fails."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    if len(rows) < 3:
+        raise DatasheetError(f"{path} holds no record")
+    missing = [name for name in needed if name not in rows[0]]
+    if missing:
+        raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+    try:
+        table = np.array([[float(cell) for cell in row] for row in rows[1:]])
+    except ValueError:
+        raise DatasheetError(f"{path} holds a cell that is not a number") from None
+    if table.shape[1] != len(rows[0]):
+        raise DatasheetError(f"{path} has rows of another length than its header")
+    return {name: table[:, rows[0].index(name)] for name in needed}
+
+
 def plot_noise(model, folder):
     path = Path(model) / "tt_027C_1v80" / "model_noise.csv"
-    data = read(path, ["frequency_hz", "unchopped_nv", "thermal_nv"])
+    data = records(path, ["frequency_hz", "unchopped_nv", "thermal_chopped_gain_nv"])
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.loglog(data["frequency_hz"], data["unchopped_nv"], label="unchopped path (.noise)")
-    axis.loglog(data["frequency_hz"], data["thermal_nv"], "--", label="chopped floor (model)")
+    axis.loglog(data["frequency_hz"], data["thermal_chopped_gain_nv"], "--", label="chopped floor (model)")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("nV/rtHz at the input")
     axis.grid(True, which="both", alpha=0.3)
@@ -270,7 +291,7 @@ def plot_noise(model, folder):
 def plot_inl(model, folder):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner in CORNERS:
-        data = read(Path(model) / corner / "model_transfer.csv", ["vd_mv", "vout_mv", "inl_pct"])
+        data = records(Path(model) / corner / "model_transfer.csv", ["vd_mv", "inl_pct"])
         axis.plot(data["vd_mv"], data["inl_pct"], label=corner)
     axis.set_xlabel("Vd (mV)")
     axis.set_ylabel("INL (% of full scale)")

@@ -86,3 +86,23 @@ def test_readme_table_goes_between_the_markers(tmp_path):
     path.write_text("no markers\n")
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.replace_readme(path, "| new |")
+
+
+def test_records_read_columns_by_name(tmp_path):
+    path = tmp_path / "model_noise.csv"
+    path.write_text("frequency_hz,unchopped_nv,thermal_chopped_gain_nv\n10,900,80\n100,300,81\n")
+    found = datasheet.records(path, ["thermal_chopped_gain_nv", "frequency_hz"])
+    assert list(found["frequency_hz"]) == [10.0, 100.0]
+    assert list(found["thermal_chopped_gain_nv"]) == [80.0, 81.0]
+
+
+def test_records_refuse_a_missing_column_and_a_garbled_cell(tmp_path):
+    path = tmp_path / "model_transfer.csv"
+    path.write_text("vd_mv,vout_mv\n-10,-200\n10,200\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.records(path, ["vd_mv", "inl_pct"])
+    path.write_text("vd_mv,inl_pct\n-10,0\n10,x\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.records(path, ["vd_mv", "inl_pct"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.records(tmp_path / "absent.csv", ["vd_mv"])

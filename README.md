@@ -86,8 +86,10 @@ and 177 uV, and every seed lies within 146.7 uV. The V-to-I share has 60.0, 67.7
 filters 28.8, 34.4 and 22.7 uV and the front end below 0.3 uV. Earlier, on the whole macro with the schematic
 core, the same target read 165 and 192 uV at tt and ss and 138 uV at ff, on another draw of mismatch. The 235 uV
 at ss lies above the 230 uV target and is open in signoff/pending. READY rises 1029.0 us after EN in every
-whole-macro run. The ripple is four times what it was on the schematic (25.4 and 38.8 uVpp at tt and ss),
-which doc/failures.rst records as open.
+whole-macro run. On 10 seeds a corner (the ripple half of `make mc`, the same chain) the ripple has mean, sigma and largest of
+137.8, 22.9 and 184.2 uVpp at tt, 158.1, 28.4 and 217.0 uVpp at ss and 99.1, 16.7 and 129.8 uVpp at ff, within
+the 400 uVpp row but above the 100 uVpp aimed at, because the filter passes 20 kHz at about -14 dB
+(filter_response in signoff/pending).
 
 ![typical ramp](doc/plots/typ.png)
 
@@ -133,7 +135,8 @@ and writes the transfer curves (201 points with their INL), the noise densities 
 | offset, analog chain and model | -0.43 and -0.002 uV | -0.23 and -0.0005 uV | -1.83 and -0.004 uV |
 | ripple, analog chain and model | 131.6 and 145.0 uVpp | 148.4 and 195.7 uVpp | 96.3 and 135.0 uVpp |
 | ripple of the model through one ideal pole | 20.0 uVpp | 25.7 uVpp | 17.0 uVpp |
-| filter response at 20 kHz (model_filter) | -14.3 dB | -11.8 dB | -16.6 dB |
+| filter corner in normal mode and boosted (corner_filter) | 234.9 and 4347 Hz | 295.2 and 5372 Hz | 197.4 and 3630 Hz |
+| filter response at 20 kHz and largest excess over one pole (corner_filter) | -14.3 and 26.9 dB | -11.9 and 25.8 dB | -16.6 and 26.9 dB |
 | chopped noise floor and 0.1 to 100 Hz noise of the model | 80.9 nV/rtHz, 0.79 uVrms | 74.8 nV/rtHz, 0.73 uVrms | 90.4 nV/rtHz, 0.87 uVrms |
 
 These figures come from `signoff sim signoff/gopowersense.toml model` at each corner with no mismatch, on
@@ -207,7 +210,7 @@ The setup slack is close to the 50 us period at both corners, so the hold slack 
 ```
 make typ        # the whole macro at typical: ramp from -10 to +10 mV after READY, build/typ/typ.csv and typ.png
 make test       # pytest of the measurement code, then signoff run on both configurations in signoff/
-make mc         # the offset bench on 30 seeds a corner, mean and sigma of the offset and its shares
+make mc         # offset on 30 seeds a corner and ripple on 10, by mean, sigma and largest
 make layout     # the core's GDS, its own signoff run and doc/plots/core_layout.png
 make flow       # the sequencer through the stock OpenROAD flow, with its violations and slacks
 make model      # the model bench at the three corners, transfer curves, noise densities and summary in build/model
@@ -245,7 +248,8 @@ The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `m
 
 ## Bench time
 
-The clean-clone run of .ci/run above took 2253 s (37.5 min) against the 30 minutes aimed at: 1827 s of rows,
+A clean-clone run of .ci/run on the same design, alone on the machine, took 2253 s (37.5 min) against the 30
+minutes aimed at: 1827 s of rows,
 398 s of faults after them and the rest in the build, pytest and the core's configuration. Wall seconds of each
 bench in that run, from the run folders' file times, summed over its corners and seeds, with signoff running up
 to eight runs at once. Each ngspice run has one thread, and each gain run starts three ngspice runs at once.
@@ -267,7 +271,8 @@ to eight runs at once. Each ngspice run has one thread, and each gain run starts
 typ is the longest run and, dispatched about 7 minutes in because signoff starts the runs in the order of
 the rows, ends the rows. It ramps the input over 4 ms, because on shorter ramps the filter's shelf biases the
 fit (doc/failures.rst, Run time). typ and the wake run at ss are the two runs longer than 10 minutes. The run
-before the analog chain took 5975 s.
+before the analog chain took 5975 s. The clean-clone run behind the results above took 2573 s, with the ripple
+half of `make mc` and `make model` sharing the eight cores with it, so its bench times are not given.
 
 At tt_027C_1v80 with no mismatch the analog chain and the whole macro agree as follows (`signoff sim` with
 `--samples 0`, the whole macro from the offset, gain and ripple decks as they stood before the chain, the gain
