@@ -264,9 +264,9 @@ Filter corner from a feed in another inversion level
    - A second matched-unit block at IREF/100 (one copy of the IREF diode into a 4:1 nfet turnaround, a
      twenty-five-unit feed diode, sixteen feed units of which fifteen go to VSS in normal mode, a master
      identical to a filter unit, a timed kick on the feed gate after EN) settled without ringing: 0.995, 0.983
-     and 1.007 nA a unit in normal mode and 15.8, 15.6 and 16.0 nA boosted at tt, ss and ff, within 2 % 146,
-     139 and 140 us after bias_en and 469, 579 and 318 us after the boost release, 0.78, 0.75 and 0.82 uA of
-     supply (bias_currents with the load of a changed filter). With the state capacitor at 36 pF,
+     and 1.007 nA a unit in normal mode and 15.8, 15.6 and 16.0 nA boosted at tt, ss and ff, within 2 % 129,
+     105 and 130 us after bias_en and 469, 579 and 318 us after the boost release, 0.78, 0.75 and 0.82 uA of
+     supply (bias_currents of its last version, with the load of a changed filter). With the state capacitor at 36 pF,
      corner_filter read 112.2, 109.4 and 114.4 Hz, a boost ratio of 14.7, 14.6 and 14.5, -9.5 % for 10 % less
      IREF and -18.1, -16.9 and -19.2 dB at 20 kHz, and the analog chain at tt 90.7 uVpp of ripple and 1.2 uV of
      offset. The wake failed to read: at a 100 Hz corner the output creeps after READY (194.3 mV at 1.2 ms,
