@@ -272,7 +272,8 @@ typ is the longest run and, dispatched about 7 minutes in because signoff starts
 the rows, ends the rows. It ramps the input over 4 ms, because on shorter ramps the filter's shelf biases the
 fit (doc/failures.rst, Run time). typ and the wake run at ss are the two runs longer than 10 minutes. The run
 before the analog chain took 5975 s. The clean-clone run behind the results above took 2573 s, with the ripple
-half of `make mc` and `make model` sharing the eight cores with it, so its bench times are not given.
+half of `make mc` and `make model` sharing the eight cores with it, so its bench times are not given. A
+later clean-clone run of the same design, alone on the machine, took 2036 s with the same figures.
 
 At tt_027C_1v80 with no mismatch the analog chain and the whole macro agree as follows (`signoff sim` with
 `--samples 0`, the whole macro from the offset, gain and ripple decks as they stood before the chain, the gain
