@@ -183,8 +183,8 @@ Filter shelf and input-node resonance
      The AC response met the target: 97.1 to 102.2 Hz, at most 1.9 dB above one pole and -44.4 to -46.6 dB
      at 20 kHz at tt, ss and ff for 0.4 and 0.7 uA, boost ratio 14.7 to 15.3, Af step below 0.03 %. The
      boost release failed: the differential output of the pair went from 100 mV to 274 mV 0.5 ms after the
-     release and was still at 144 mV 3 ms after it, and in the analog chain the outputs stayed at zero until
-     READY (ripple 501 uVpp). The followers' gate-source voltage moves by n UT ln 16 between modes, so the
+     release and was still at 144 mV 3 ms after it, and in the analog chain (core extracted) the outputs stayed
+     at zero until READY (ripple 501 uVpp). The followers' gate-source voltage moves by n UT ln 16 between modes, so the
      capacitor's charge must change by about 0.2 V times 46 pF, and the only DC path into the gain node is
      the gain follower, whose current sets Af. The charge moves with a time constant Cc n UT / Igain of
      1.6 ms, and 0.2 mV left on the capacitor is a 0.5 % output error.
@@ -268,9 +268,9 @@ Filter corner from a feed in another inversion level
      105 and 130 us after bias_en and 469, 579 and 318 us after the boost release, 0.78, 0.75 and 0.82 uA of
      supply (bias_currents of its last version, with the load of a changed filter). With the state capacitor at 36 pF,
      corner_filter read 112.2, 109.4 and 114.4 Hz, a boost ratio of 14.7, 14.6 and 14.5, -9.5 % for 10 % less
-     IREF and -18.1, -16.9 and -19.2 dB at 20 kHz, and the analog chain at tt 90.7 uVpp of ripple and 1.2 uV of
-     offset. The wake failed to read: at a 100 Hz corner the output creeps after READY (194.3 mV at 1.2 ms,
-     195.0 at 2 ms and 195.75 at 6 ms in a 6 ms run of the analog chain at tt), and the decay fit over the
+     IREF and -18.1, -16.9 and -19.2 dB at 20 kHz, and the analog chain at tt (core extracted) 90.7 uVpp of
+     ripple and 1.2 uV of offset. The wake failed to read: at a 100 Hz corner the output creeps after READY (194.3 mV at 1.2 ms,
+     195.0 at 2 ms and 195.75 at 6 ms in a 6 ms run of the analog chain at tt, core extracted), and the decay fit over the
      wake deck's 2 ms gives 198.6 mV, so the whole-macro run never came within 2 mV of it. The fit comes
      within 0.5 mV of the 6 ms value only from runs of 3.5 ms or more (198.9, 197.1, 196.3 and 196.1 mV for
      runs ending at 2.0, 3.0, 3.5 and 4.0 ms). Not taken, because the wake row would need a deck about twice

@@ -264,12 +264,12 @@ def records(path, needed):
     missing = [name for name in needed if name not in rows[0]]
     if missing:
         raise DatasheetError(f"{path} has no column {', '.join(missing)}")
+    if any(len(row) != len(rows[0]) for row in rows[1:]):
+        raise DatasheetError(f"{path} has rows of another length than its header")
     try:
         table = np.array([[float(cell) for cell in row] for row in rows[1:]])
     except ValueError:
         raise DatasheetError(f"{path} holds a cell that is not a number") from None
-    if table.shape[1] != len(rows[0]):
-        raise DatasheetError(f"{path} has rows of another length than its header")
     return {name: table[:, rows[0].index(name)] for name in needed}
 
 

@@ -104,5 +104,8 @@ def test_records_refuse_a_missing_column_and_a_garbled_cell(tmp_path):
     path.write_text("vd_mv,inl_pct\n-10,0\n10,x\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.records(path, ["vd_mv", "inl_pct"])
+    path.write_text("vd_mv,inl_pct\n-10,0\n10\n")
+    with pytest.raises(datasheet.DatasheetError, match="length"):
+        datasheet.records(path, ["vd_mv", "inl_pct"])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.records(tmp_path / "absent.csv", ["vd_mv"])
