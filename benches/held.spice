@@ -26,7 +26,7 @@ vinn inn_drive 0 0
 rinn inn_drive inn 1k
 rinp inp_drive inp 1k
 
-xbias vdd 0 iref en bias_en boost ib_core ib_vtoi ntau gopowersense_bias
+xbias vdd 0 iref en bias_en boost ib_core ib_vtoi ntau vcas gopowersense_bias
 * the core on its own supply, and its feedback side joined to the OTA outputs through loop-break probes
 vcore vdd vdd_core 0
 xcore vdd_core 0 inp inn ota_p ota_n p1 p1b p2 p2b pz pzb reset bias_en ib_core fbp fbn gopowersense_core
@@ -36,7 +36,7 @@ iprobe_p 0 fbp dc 0 ac 0
 iprobe_n 0 fbn dc 0 ac 0
 xdemod vdd 0 ota_p ota_n dem_p dem_n q1 q1b q2 q2b gopowersense_output_chopper
 xvtoi vdd 0 dem_p dem_n i_p i_n bias_en ib_vtoi gopowersense_vtoi
-xfilter_p vdd 0 i_p outp ntau reset bias_en gopowersense_filter
-xfilter_n vdd 0 i_n outn ntau reset bias_en gopowersense_filter
+xfilter_p vdd 0 i_p outp ntau reset bias_en vcas gopowersense_filter
+xfilter_n vdd 0 i_n outn ntau reset bias_en vcas gopowersense_filter
 coutp outp 0 2p
 coutn outn 0 2p

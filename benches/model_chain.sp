@@ -42,16 +42,21 @@ xvtoi vdd 0 demp demn ioutp ioutn en ib_vtoi gopowersense_vtoi
 
 * filters in boost, tau master as a bench fixture
 vpreset preset 0 0
-xfilter_p vdd 0 ioutp filter_p ntau preset en gopowersense_filter
-xfilter_n vdd 0 ioutn filter_n ntau preset en gopowersense_filter
+xfilter_p vdd 0 ioutp filter_p ntau preset en vcas gopowersense_filter
+xfilter_n vdd 0 ioutn filter_n ntau preset en vcas gopowersense_filter
 cloadp filter_p 0 2p
 cloadn filter_n 0 2p
-imaster vdd ntau dc 7.5n
+imaster vdd ntau dc 16n
 xunit_a ntau ntau unit_1 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_b unit_1 ntau unit_2 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_c unit_2 ntau unit_3 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_d unit_3 ntau unit_4 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* filter cascode bias, bench fixture: the bias block's generator, 50 nA into two 8/4 nfet diodes
+icas vdd vcas dc 50n
+xcas_a vcas vcas cas_1 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcas_b cas_1 cas_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1

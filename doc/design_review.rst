@@ -147,13 +147,16 @@ Their failing cases are figures of those runs and of that calculation.
      - Filter corner. The normal-mode corner was 190 Hz at tt and 121 to 263 Hz over the corners against a
        corner near 100 Hz, because Itau came from a feed in another inversion level than its diode.
      - moderate
-     - Itau from IREF by a ratio of matched units, one master unit identical to the filter units, and the
-       16:1 of boost made on the feed side by sixteen equal devices. Designed and measured on the block
-       benches, but not in the macro yet, because its master loop rings in the analog chain. A second block
-       without the ringing met the corner with a 36 pF state capacitor, but the output then creeps after
-       READY for longer than the wake deck reads (doc/failures.rst).
-     - corner_filter prints fc_normal_hz and fc_boost_hz at each corner. Open in signoff/pending as
-       filter_corner.
+     - Itau from IREF by a ratio of matched units: one copy of the IREF diode into a 4:1 turnaround, a
+       twenty-five-unit feed diode, sixteen feed units of which fifteen go to VSS in normal mode, and one
+       master unit identical to the filter units, so a unit carries IREF/100 in normal mode. The state
+       capacitor is 36 pF. The output's slow creep after READY at the longer time constant came from the
+       cascode gates on iin, which carried the boost release's step onto the filter's gain and state nodes;
+       the cascode gates now sit on a fixed level from the bias block (doc/failures.rst, Filter corner from a
+       feed in another inversion level).
+     - corner_filter prints fc_normal_hz and fc_boost_hz at each corner: 112.4, 109.9 and 114.3 Hz and a
+       boost ratio of 14.87, 14.70 and 14.73 at tt, ss and ff, -9.4 to -9.7 % for 10 % less IREF.
+       bias_currents prints the unit current and its settling. Row wake at every corner.
    * - F5
      - Gain read in the wrong mode. The gain bench read the output in SETTLE, with the filter boosted.
      - moderate
@@ -189,8 +192,9 @@ Their failing cases are figures of those runs and of that calculation.
      - Matched master units on ntau. Sixteen filter-size master units would put about 100 pF on ntau, the
        case that oscillated before.
      - serious
-     - One master unit identical to the filter units, and the 16:1 made on the feed side, as in F4, which is
-       not in the macro yet.
+     - One master unit identical to the filter units, and the 16:1 made on the feed side, as in F4. ntau
+       settles within 2 % 129, 103 and 130 us after bias_en and 483, 589 and 346 us after boost release at tt,
+       ss and ff, without ringing (bias_currents).
      - bias_currents prints the ntau settling after bias_en and after boost release. Row wake at every
        corner.
    * - G1
@@ -199,10 +203,10 @@ Their failing cases are figures of those runs and of that calculation.
        the input node. The first -3 dB crossing was read as the corner, and the loop through the input node
        resonates near 7 kHz.
      - serious
-     - Not fixed. Six variants were simulated, and the two that give one pole to 20 kHz (a capacitor from the
-       input node to the gain node) fail at the boost release, because that capacitor's charge depends on the
-       mode and can only change through the gain follower (doc/failures.rst, Filter shelf and input-node
-       resonance). Open in signoff/pending as filter_response.
+     - Not fixed. Seven variants were simulated, and the two that give one pole to 20 kHz (a capacitor from
+       the input node to the gain node) fail at the boost release, because that capacitor's charge depends on
+       the mode and can only change through the gain follower; the analysis of the other routes is in
+       doc/failures.rst (Filter shelf and input-node resonance). Open in signoff/pending as filter_response.
      - corner_filter sweeps both modes from 1 Hz to 1 MHz and prints fc_normal_hz, fc_boost_hz,
        h_20k_normal_db, shelf_db (the largest excess over one pole at the measured corner up to 20 kHz) and Af
        in both modes. The model bench takes its filter response from the same deck.
@@ -210,9 +214,10 @@ Their failing cases are figures of those runs and of that calculation.
      - Ripple judged on the nominal draw only. Ripple follows the OTA's output offset, and a 3 sigma seed
        was estimated at 300 uVpp at tt and 390 uVpp at ss against 400 uVpp.
      - moderate
-     - Ripple is run on 10 seeds a corner by ``make mc`` and recorded by mean, sigma and largest: 137.8,
-       22.9 and 184.2 uVpp at tt, 158.1, 28.4 and 217.0 uVpp at ss and 99.1, 16.7 and 129.8 uVpp at ff.
-       Within the row, but above 100 uVpp, open as ripple_mc with G1.
+     - Ripple is run on 10 seeds a corner by ``make mc`` and recorded by mean, sigma and largest. At the
+       112 Hz corner: 97.0, 19.3 and 126.8 uVpp at tt, 103.3, 23.0 and 142.4 uVpp at ss and 66.7, 12.7 and
+       88.5 uVpp at ff, from 137.8, 158.1 and 99.1 uVpp of mean at 235 Hz. Within the row, but above 100 uVpp on
+       some seeds, open as ripple_mc with G1.
      - ``make mc`` (build/mc/summary.txt), figures in the README.
    * - G3
      - CI time. Every row bench simulated the whole macro at about 250 CPU seconds a simulated millisecond,

@@ -162,6 +162,13 @@ Back-end offset spread
    above were a kinder draw. The V-to-I share has 60.0, 67.7 and 51.7 uV sigma and the filters 28.8, 34.4 and
    22.7 uV. Every seed stays within the 250 uV of the row (146.7 uV at most, at ss), but ss is 5 uV above the
    230 uV target, which stays open in signoff/pending.
+   With the matched-unit bias block and the fixed filter cascode bias in the macro, the same ``make mc`` gave
+   mean and sigma of 5.4 and 62.1 uV at tt, 4.7 and 72.1 uV at ss and 6.5 and 51.5 uV at ff, so |mean| plus
+   3 sigma is 192, 221 and 161 uV, under the 230 uV target at every corner, and every seed lies within 136.8
+   uV. The V-to-I share has 47.0, 53.7 and 39.9 uV of sigma and the filters 31.0, 37.4 and 24.3 uV. The
+   V-to-I's devices did not change: the bias block's new devices shift the mismatch draw of the devices after
+   them for the same seeds, so part of the V-to-I's drop from 60 to 47 uV at tt is a different draw, within
+   what 30 seeds resolve (about 13 % on a sigma).
 
 Back-end polarity
    The back-end chain first read -0.995 V/V because OUTP was wired to the filter fed by ioutn, while the filter
@@ -207,6 +214,47 @@ Filter shelf and input-node resonance
    whose charge then depends on the mode, or about 500 times more drive. The filter is unchanged, and the
    response is open in signoff/pending as filter_response.
 
+   A seventh attempt, on the filter as it was before the fixed cascode bias (20 pF, a bench unit at 0.5 nA on
+   ntau), and the analysis behind the open item:
+
+   - A triode nfet between the state node and the output device's gate, its gate on iin, so that its
+     conductance follows Itau and its pole on the output gate could cancel the gain node's zero. At any width
+     the response first fell and then came back (the output gate at -24 to -26 dB at 3 kHz, -18 dB at 7
+     kHz), because iin rises about 20 dB above its low-frequency value between 300 Hz and 7 kHz and reaches
+     the output gate through the triode's own channel and through the cascode on iin and xm4's gate-drain
+     overlap. With an ideal quiet gate instead, the same rise came back above 3 kHz through the cascode alone,
+     and the output gate, held by about 30 MOhm, sat 0.05 to 0.45 mV below the state from junction and gate
+     leakage at 27 C (scratch AC runs at tt, 0.4 uA, not kept).
+   - Any capacitor that makes the gain node follow the input node sits across the gain follower's
+     gate-source voltage, which moves by n UT ln 16 (about 97 mV) when boost is released. Returning that
+     charge through the follower takes Cc n UT / Igain, about 1.4 ms, and every 0.1 mV left on it is 0.3 % of
+     output. A capacitor from a node that steps the other way cancels it only if the two steps agree to about
+     0.1 %, which needs a follower of the same length, body bias and current density as the gain follower and
+     fast enough to follow ntau, that is many times its 3920 um2.
+   - Keeping the followers' current density across the modes, so that no voltage moves, needs their width to
+     follow the sixteenfold current: series-parallel units feed the gate's swing into the state through the
+     inner nodes (as above), and fifteen more full-size units a follower and a unit sink cost about 89000 um2 a
+     filter.
+   - The gain follower at k times Igain on k times its width puts the zero at k Igain / (n UT C_gain); for
+     3 dB at 20 kHz with a 112 Hz corner k is near 100, and the follower must keep its length to keep its
+     density, so it grows to about k times 3920 um2.
+
+   Each route either breaks the boost release, which the wake row and the 0.1 % Af step rest on, or costs tens
+   of times the filter's area. The response stays open as filter_response in signoff/pending, with the
+   figures of the filter as it now is (112 Hz corner, fixed cascode bias).
+
+Typical ramp read below the gain
+   At the 112 Hz corner the typ bench's fit of its 4 ms ramp reads 18.73 V/V at tt, against 19.58 V/V from
+   the gain bench's settled points and 19.30 V/V at the former 235 Hz corner (typ, whole macro, scratch run
+   of this design). The fit takes one pole, and it finds 1.48 ms with 0.09 mV rms left, but the slope of the
+   output over the input is still rising at the end of the ramp (17.47 and 17.67 V/V over 4.1 to 4.6 and 4.6
+   to 5.1 ms). The filter's response is not one pole (filter_response): part of the signal passes on the shelf
+   and the rest through a pole below the -3 dB crossing, so a lag of about a third of full scale has not
+   decayed within the ramp and the fit trades it against the gain. A fit with the amplitude of the lag tied to
+   one pole left 1.7 mV rms, one with a pole and a zero 0.09 mV at 18.70 V/V. The row (18 to 22 V/V) is met.
+   Not fixed: the ramp would have to be several times longer, which the whole macro's run time does not allow,
+   or the filter one pole.
+
 Bias and clock
 --------------
 
@@ -226,7 +274,8 @@ Oscillating ntau buffer
 Filter current above its target
    One unit carries 19.5 nA in boost and about 1.2 nA in normal mode instead of 7.5 nA and 0.47 nA
    (bias_currents, tt), because the feed devices and the small master units do not scale with W/L as assumed.
-   The corner frequency in normal mode is near 250 Hz instead of 100 Hz. Not fixed yet.
+   The corner frequency in normal mode is near 250 Hz instead of 100 Hz. Fixed by the matched-unit bias block
+   of the next note: 0.995 and 15.8 nA at tt (bias_currents), 112.4 Hz in normal mode (corner_filter).
 
 Filter corner from a feed in another inversion level
    Itau comes from a 0.42/36 um pfet feed against the 4/8 um IREF diode, so the normal-mode corner is 235 Hz
@@ -275,6 +324,27 @@ Filter corner from a feed in another inversion level
      within 0.5 mV of the 6 ms value only from runs of 3.5 ms or more (198.9, 197.1, 196.3 and 196.1 mV for
      runs ending at 2.0, 3.0, 3.5 and 4.0 ms). Not taken, because the wake row would need a deck about twice
      as long and the gain and typical ramp fits were not run at the slower corner.
+
+     The creep had a cause in the filter, not in the bias block. A pair of filters fed from ideal currents
+     (0.1 and 0.7 uA) with ntau from a voltage source stepping from the boosted to the normal level with a 20 us
+     exponential, so without the block's undershoot, still dipped 0.8 mV below its final differential output
+     0.15 ms after the release and came back over about 4 ms (199.28 mV at 1.2 ms, 199.62 at 2 ms, 200.18 at 5
+     ms; scratch runs at tt, not kept). Both cascode gates sat on iin, which falls by n UT ln 16 (about 97 mV)
+     when Igain and Itau fall sixteenfold, so the drains of xm1 and xm4 fell with it, and their 226 um of
+     gate-drain overlap put that step on the gain node and the state. The state took its share at once; the
+     gain node's share has to be returned by the gain follower at Igain, about 1 ms at 1 nA, and the state
+     follows it back. 10 fF from a rising edge onto the state flattened the tail and a further 5 fF from a
+     falling edge onto the gain node cancelled it (200.50 mV at 1.2 ms, 200.30 from 2 ms on), which located
+     the cause but would hang on parasitic capacitances at every corner. The fix takes the step away at its
+     source: both cascode gates now sit on vcas, a fixed level from the bias block (a 2 um unit of the IREF
+     diode, 50 nA, into two 8/4 nfet diodes: 1.033, 1.122 and 0.911 V at tt, ss and ff, 19 us after EN at tt,
+     bias_currents), inside the window in which the cascodes and the input devices stay saturated over 0.1 to
+     0.7 uA (0.78 to 1.26 V at tt, 0.78 to 1.40 V at ss, 0.72 to 1.07 V at ff by DC sweeps). With the block's
+     own ntau, the same pair then stayed within 0.15 mV of its final value from 1.5 ms on at tt, ss and ff,
+     against 0.8 to 1.0 mV below it before (scratch runs with fixed gate voltages of 0.75 and 0.85 V). In the
+     whole macro at tt the wake row then read 1.070 ms with a step of -0.37 mV after READY and a fit residual
+     of 0.006 mV rms, settled at 195.71 mV (wake). The block and the fixed cascode bias are in the macro, with
+     the state capacitor at 36 pF.
 
      The attempts on the way to that block, all on its own bench at tt unless said:
 

@@ -14,7 +14,7 @@ cw_ready ready vss 10f
 
 * control
 xclock vdd vss clk en chop_en clk_rx en_rx p1 p1b p2 p2b pz pzb q1 q1b q2 q2b gopowersense_clock
-xbias vdd vss iref en bias_en boost ib_core ib_vtoi ntau gopowersense_bias
+xbias vdd vss iref en bias_en boost ib_core ib_vtoi ntau vcas gopowersense_bias
 
 * front end
 xcore vdd vss inp inn ota_p ota_n p1 p1b p2 p2b pz pzb reset bias_en ib_core ota_p ota_n gopowersense_core
@@ -22,8 +22,8 @@ xdemod vdd vss ota_p ota_n dem_p dem_n q1 q1b q2 q2b gopowersense_output_chopper
 
 * back end
 xvtoi vdd vss dem_p dem_n i_p i_n bias_en ib_vtoi gopowersense_vtoi
-xfilter_p vdd vss i_p outp ntau reset bias_en gopowersense_filter
-xfilter_n vdd vss i_n outn ntau reset bias_en gopowersense_filter
+xfilter_p vdd vss i_p outp ntau reset bias_en vcas gopowersense_filter
+xfilter_n vdd vss i_n outn ntau reset bias_en vcas gopowersense_filter
 
 * wire loads
 * rough estimates, about 0.1 fF/um of minimum-width metal2 over a guessed floorplan
@@ -51,6 +51,7 @@ cw_iref iref vss 10f
 cw_ib_core ib_core vss 15f
 cw_ib_vtoi ib_vtoi vss 15f
 cw_ntau ntau vss 30f
+cw_vcas vcas vss 30f
 cw_ota_p ota_p vss 5f
 cw_ota_n ota_n vss 5f
 cw_dem_p dem_p vss 10f

@@ -1,4 +1,4 @@
-.subckt gopowersense_filter vdd vss iin out ntau preset en
+.subckt gopowersense_filter vdd vss iin out ntau preset en vcas
 
 * enable complement
 * two series nfets so that the inverter holds two devices off in power-down
@@ -13,9 +13,12 @@ xm1 drain1 gain vss vss sky130_fd_pr__nfet_01v8 w=226 l=17.7 ad=65.54 as=65.54 p
 xm4 drain4 state vss vss sky130_fd_pr__nfet_01v8 w=226 l=17.7 ad=65.54 as=65.54 pd=452.58 ps=452.58
 
 * drain matching cascodes
-* both gates on iin, so xm1 and xm4 see the same drain voltage in either mode and their drain-induced barrier lowering cancels
-xc1 iin iin drain1 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xc4 cascode4 iin drain4 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* both gates on the fixed vcas, so xm1 and xm4 carry equal currents at equal drain voltages and their
+* drain-induced barrier lowering cancels; fixed rather than on iin, because iin falls by n UT ln 16 when
+* boost is released and, through the 226 um gate-drain overlap of xm1 and xm4, would put that step on the gain
+* and state nodes, whose charge the gain follower then returns over about 1 ms
+xc1 iin vcas drain1 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xc4 cascode4 vcas drain4 vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gain and tau followers
 * four in series, 3920 um2 at W/L 0.8 each, so that iin sits low enough for the vtoi output mirrors
@@ -47,8 +50,8 @@ xtau_d tau_3 ntau tau_4 vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=4
 xtau_e tau_4 ntau vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * state capacitor
-* 20 pF for a 100 Hz corner at the normal itau
-xcap state vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 36 pF, with the 19 pF gate of xm4, for a corner near 110 Hz at the normal itau of IREF/100
+xcap state vss sky130_fd_pr__cap_mim_m3_1 w=134 l=134
 
 * preset
 * shorts the state to the gain node, which is its zero-signal level

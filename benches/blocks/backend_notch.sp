@@ -15,16 +15,21 @@ rinp inp_src inp 1k
 rinn inn_src inn 1k
 
 * tau master in boost, bench fixture
-imaster vdd ntau dc 7.5n
+imaster vdd ntau dc 16n
 xunit_a ntau ntau unit_1 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_b unit_1 ntau unit_2 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_c unit_2 ntau unit_3 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_d unit_3 ntau unit_4 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
+* filter cascode bias, bench fixture: the bias block's generator, 50 nA into two 8/4 nfet diodes
+icas vdd vcas dc 50n
+xcas_a vcas vcas cas_1 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcas_b cas_1 cas_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 xvtoi vdd 0 inp inn ioutp ioutn en ib gopowersense_vtoi
-xfilter_p vdd 0 ioutp outp ntau preset en gopowersense_filter
-xfilter_n vdd 0 ioutn outn ntau preset en gopowersense_filter
+xfilter_p vdd 0 ioutp outp ntau preset en vcas gopowersense_filter
+xfilter_n vdd 0 ioutn outn ntau preset en vcas gopowersense_filter
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -15,14 +15,14 @@ iiref iref 0 100n
 riref iref 0 1g
 ciref iref 0 1p
 
-xbias vdd 0 iref en bias_en boost ib_core ib_vtoi ntau gopowersense_bias
+xbias vdd 0 iref en bias_en boost ib_core ib_vtoi ntau vcas gopowersense_bias
 cwire_ntau ntau 0 30f
 xcore ib_core ib_core 0 0 sky130_fd_pr__nfet_01v8 w=2 l=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvtoi ib_vtoi ib_vtoi 0 0 sky130_fd_pr__nfet_01v8 w=2 l=13 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input at the zero-signal current of the vtoi
 iinput vdd iin dc 0.4u ac 1
-xfilter vdd 0 iin out ntau preset bias_en gopowersense_filter
+xfilter vdd 0 iin out ntau preset bias_en vcas gopowersense_filter
 cload out 0 2p
 
 * ntau load of the second filter, bench fixtures

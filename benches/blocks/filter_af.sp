@@ -8,16 +8,21 @@ vpreset preset_src 0 pwl(0 {vdd} 260u {vdd} 260.01u 0)
 rpreset preset_src preset 1k
 
 * tau master, bench fixture: one contract unit as a diode
-imaster vdd ntau dc 7.5n
+imaster vdd ntau dc 16n
 xunit_a ntau ntau unit_1 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_b unit_1 ntau unit_2 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_c unit_2 ntau unit_3 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_d unit_3 ntau unit_4 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
+* filter cascode bias, bench fixture: the bias block's generator, 50 nA into two 8/4 nfet diodes
+icas vdd vcas dc 50n
+xcas_a vcas vcas cas_1 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcas_b cas_1 cas_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * input at the zero-signal current of the vtoi
 iinput vdd iin dc 0.4u ac 1
-xfilter vdd 0 iin out ntau preset en gopowersense_filter
+xfilter vdd 0 iin out ntau preset en vcas gopowersense_filter
 cload out 0 2p
 
 * load resistance at this corner, from a copy of the load device
@@ -43,7 +48,7 @@ let target = gain_low - 3.0103
 meas ac fc_hz_boost when gain_db=target fall=1
 
 * normal
-alter imaster dc = 0.47n
+alter imaster dc = 1n
 op
 let af = v(out) / $rl_ohm / 0.4e-6
 set af_normal = $&af

@@ -81,15 +81,16 @@ linearity rows compare the model, built from block runs on the extracted core an
 schematics, with the analog chain at the same corner.
 
 On 30 seeds a corner (`make mc`, the analog chain with the core extracted) the offset has mean and sigma of
--3.7 and 68.0 uV at tt, -4.3 and 77.0 uV at ss and -2.6 and 58.1 uV at ff, so |mean| plus 3 sigma is 208, 235
-and 177 uV, and every seed lies within 146.7 uV. The V-to-I share has 60.0, 67.7 and 51.7 uV of sigma, the
-filters 28.8, 34.4 and 22.7 uV and the front end below 0.3 uV. Earlier, on the whole macro with the schematic
-core, the same target read 165 and 192 uV at tt and ss and 138 uV at ff, on another draw of mismatch. The 235 uV
-at ss lies above the 230 uV target and is open in signoff/pending. READY rises 1029.0 us after EN in every
-whole-macro run. On 10 seeds a corner (the ripple half of `make mc`, the same chain) the ripple has mean, sigma and largest of
-137.8, 22.9 and 184.2 uVpp at tt, 158.1, 28.4 and 217.0 uVpp at ss and 99.1, 16.7 and 129.8 uVpp at ff, within
-the 400 uVpp row but above the 100 uVpp aimed at, because the filter passes 20 kHz at about -14 dB
-(filter_response in signoff/pending).
+5.4 and 62.1 uV at tt, 4.7 and 72.1 uV at ss and 6.5 and 51.5 uV at ff, so |mean| plus 3 sigma is 192, 221
+and 161 uV, under the 230 uV target at every corner, and every seed lies within 136.8 uV. The V-to-I share has
+47.0, 53.7 and 39.9 uV of sigma, the filters 31.0, 37.4 and 24.3 uV and the front end below 0.3 uV. On the same
+seeds before the matched-unit bias block, whose devices shift the draw of the devices after them, the ss figure
+was 235 uV. READY rises 1029.0 us after EN in every whole-macro run. On 10 seeds a corner (the ripple half of
+`make mc`, the same chain) the ripple has mean, sigma and largest of 97.0, 19.3 and 126.8 uVpp at tt, 103.3,
+23.0 and 142.4 uVpp at ss and 66.7, 12.7 and 88.5 uVpp at ff, within the 400 uVpp row but above the 100 uVpp
+aimed at on some seeds, because the filter passes 20 kHz at about -18 dB (filter_response in signoff/pending).
+The typical ramp reads 18.73 V/V at tt against 19.58 V/V of the gain bench, because the filter's slow pole lags
+the 4 ms ramp (doc/failures.rst, Typical ramp read below the gain).
 
 ![typical ramp](doc/plots/typ.png)
 
@@ -128,26 +129,26 @@ and writes the transfer curves (201 points with their INL), the noise densities 
 
 | figure | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 |
 |---|---|---|---|
-| gain of the analog chain, 0 to +10 mV | 19.588 V/V | 19.542 V/V | 19.247 V/V |
-| gain of the model | 19.653 V/V | 19.549 V/V | 19.573 V/V |
+| gain of the analog chain, 0 to +10 mV | 19.581 V/V | 19.508 V/V | 19.264 V/V |
+| gain of the model | 19.649 V/V | 19.544 V/V | 19.567 V/V |
 | front-end gain of the model, settling share in phase 1 and 2 | 19.502 V/V, 0.942 and 0.944 | 19.484 V/V, 0.940 and 0.941 | 19.472 V/V, 0.942 and 0.945 |
-| back-end gain of the model | 1.0075 | 1.0032 | 1.0046 |
-| offset, analog chain and model | -0.43 and -0.002 uV | -0.23 and -0.0005 uV | -1.83 and -0.004 uV |
-| ripple, analog chain and model | 131.6 and 145.0 uVpp | 148.4 and 195.7 uVpp | 96.3 and 135.0 uVpp |
-| ripple of the model through one ideal pole | 20.0 uVpp | 25.7 uVpp | 17.0 uVpp |
-| filter corner in normal mode and boosted (corner_filter) | 234.9 and 4347 Hz | 295.2 and 5372 Hz | 197.4 and 3630 Hz |
-| filter response at 20 kHz and largest excess over one pole (corner_filter) | -14.3 and 26.9 dB | -11.9 and 25.8 dB | -16.6 and 26.9 dB |
-| chopped noise floor and 0.1 to 100 Hz noise of the model | 80.9 nV/rtHz, 0.79 uVrms | 74.8 nV/rtHz, 0.73 uVrms | 90.4 nV/rtHz, 0.87 uVrms |
+| back-end gain of the model | 1.0073 | 1.0030 | 1.0044 |
+| offset, analog chain and model | -0.18 and -0.002 uV | 0.16 and -0.0005 uV | 0.04 and -0.004 uV |
+| ripple, analog chain and model | 92.0 and 87.0 uVpp | 97.2 and 104.6 uVpp | 65.7 and 69.1 uVpp |
+| ripple of the model through one ideal pole | 9.5 uVpp | 9.6 uVpp | 9.8 uVpp |
+| filter corner in normal mode and boosted (corner_filter) | 112.4 and 1671 Hz | 109.9 and 1615 Hz | 114.3 and 1684 Hz |
+| filter response at 20 kHz and largest excess over one pole (corner_filter) | -18.4 and 30.3 dB | -17.0 and 30.8 dB | -20.7 and 29.7 dB |
+| chopped noise floor and 0.1 to 100 Hz noise of the model | 80.9 nV/rtHz, 0.73 uVrms | 74.8 nV/rtHz, 0.67 uVrms | 90.4 nV/rtHz, 0.82 uVrms |
 
 These figures come from `signoff sim signoff/gopowersense.toml model` at each corner with no mismatch, on
-the extracted core. At ff the model lies 1.69 % above the chain, the largest error of the three corners. Its
+the extracted core. At ff the model lies 1.57 % above the chain, the largest error of the three corners. Its
 front end is 0.3 % above the chopped average of its own core deck there (19.472 against 19.408 V/V), and the
 rest lies between the block decks and the chain. Both offsets are below the 0.2 mV of output that the decay
-fit resolves, about 10 uV at the input. The filter passes the chopper frequency with 14 dB of attenuation at
-tt, where one pole at its 235 Hz corner would give 39 dB, so the ripple that the model predicts through the
-filter's simulated response is seven to eight times the ripple through one ideal pole, and within a factor of
-1.4 of the chain's. The noise figures cover the front end only, because the back end is not chopped and its
-own noise is not in the model.
+fit resolves, about 10 uV at the input. The filter passes the chopper frequency with 18 dB of attenuation at
+tt, where one pole at its 112 Hz corner would give 45 dB, so the ripple that the model predicts through the
+filter's simulated response is about nine times the ripple through one ideal pole, and within 8 % of the
+chain's. The noise figures cover the front end only, because the back end is not chopped and its own noise is
+not in the model.
 
 The planted fault tests/faults/core_bias_code.patch exchanges the switch gates of two core current rows in
 the bias block, so the core runs at about 54 nA instead of 100 nA. The model's decks feed the core from the
