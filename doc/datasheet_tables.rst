@@ -18,44 +18,44 @@ Min and max are over the three corners (and the ten seeds a corner of the offset
      - Source
    * - offset
      - Vd = 0, filter boosted, 10 mismatch seeds a corner
-     - -72.6
+     - -102.3
      - 
-     - 116.5
+     - 134.6
      - -250 to 250 uV
      - transistors, core extracted
    * - gain_low
      - smallest slope over -10, 0 and +10 mV, normal mode after READY
-     - 19.24
-     - 19.59
-     - 19.59
+     - 19.26
+     - 19.58
+     - 19.58
      - at least 18 V/V
      - transistors, core extracted
    * - gain_high
      - largest slope over -10, 0 and +10 mV, normal mode after READY
-     - 19.25
-     - 19.60
-     - 19.60
+     - 19.26
+     - 19.58
+     - 19.58
      - at most 22 V/V
      - transistors, core extracted
    * - function
      - output at Vd = +10 mV after READY
-     - 192.4
+     - 192.6
      - 195.7
      - 195.7
      - 180 to 220 mV
      - transistors, core extracted
    * - function_typical
      - slope of the -10 to +10 mV ramp after READY
-     - 19.30
-     - 19.30
-     - 19.30
+     - 18.73
+     - 18.73
+     - 18.73
      - 18 to 22 V/V
      - transistors, core extracted
    * - ripple
      - Vd = +10 mV, 0.5 ms after READY, input-referred
-     - 92.7
-     - 128.9
-     - 145.0
+     - 63.3
+     - 90.1
+     - 94.8
      - at most 400 uVpp
      - transistors, core extracted
    * - noise
@@ -67,30 +67,30 @@ Min and max are over the three corners (and the ten seeds a corner of the offset
      - transistors, core extracted
    * - power
      - after READY, supply and IREF
-     - 14.7
-     - 14.7
-     - 14.7
+     - 14.8
+     - 14.8
+     - 14.8
      - at most 16 uW
      - transistors, core extracted
    * - powerdown
      - EN low, CLK running, from cold and after a wake
-     - 8.8
-     - 8.8
-     - 8.8
+     - 10.3
+     - 10.3
+     - 10.3
      - at most 20 nA
      - transistors, core extracted
    * - powerdown_hot
      - as powerdown (stretch)
-     - 11.8
+     - 12.5
      - 
-     - 11.8
+     - 12.5
      - at most 200 nA
      - transistors, core extracted
    * - wake
      - EN to READY and output within 2 mV of final, Vd = +10 mV
-     - 1.15
-     - 1.15
-     - 1.20
+     - 1.07
+     - 1.07
+     - 1.07
      - at most 2 ms
      - transistors, core extracted
    * - startup
@@ -123,16 +123,16 @@ Min and max are over the three corners (and the ten seeds a corner of the offset
      - extracted core
    * - model_gain
      - model gain against the transistor gain
-     - 0.04
-     - 0.33
-     - 1.69
+     - 0.19
+     - 0.35
+     - 1.57
      - -2 to 2 %
      - model and transistors
    * - linearity
      - INL over -10 to +10 mV (stretch)
-     - 0.034
+     - 0.035
      - 0.047
-     - 0.123
+     - 0.124
      - at most 0.5 % FS
      - model
    * - sequencer_bench
@@ -186,17 +186,17 @@ Mean and sigma over the ten seeds of each corner, in uV at the input, from the o
      - ss_000C_1v62
      - ff_070C_1v98
    * - front end
-     - 0.0 and 0.2
-     - 0.2 and 0.2
+     - 0.1 and 0.2
+     - 0.1 and 0.2
      - 0.3 and 0.2
    * - V-to-I
-     - -16.8 and 50.3
-     - -19.1 and 58.1
-     - -14.4 and 41.9
+     - 12.5 and 51.1
+     - 14.3 and 58.5
+     - 10.1 and 43.2
    * - filters and loads
-     - 4.9 and 30.3
-     - 5.6 and 36.0
-     - 4.5 and 23.8
+     - -1.9 and 30.7
+     - -2.7 and 37.4
+     - -0.7 and 23.7
 
 
 Model
@@ -213,53 +213,53 @@ From the model bench at each corner, whose block simulations give the model its 
      - ss_000C_1v62
      - ff_070C_1v98
    * - model gain (V/V)
-     - 19.653
-     - 19.549
-     - 19.573
+     - 19.649
+     - 19.544
+     - 19.567
    * - transistor gain (V/V)
-     - 19.588
-     - 19.542
-     - 19.247
+     - 19.581
+     - 19.508
+     - 19.264
    * - gain error (%)
-     - 0.33
-     - 0.04
-     - 1.69
+     - 0.35
+     - 0.19
+     - 1.57
    * - INL (% of full scale)
      - 0.047
-     - 0.034
-     - 0.123
+     - 0.035
+     - 0.124
    * - charge-injection offset (uV)
      - -0.00
      - -0.00
      - -0.00
    * - ripple, input-referred (uVpp)
-     - 145.0
-     - 195.7
-     - 135.0
+     - 87.0
+     - 104.5
+     - 69.1
    * - chopped noise floor (nV/rtHz)
      - 80.9
      - 74.8
      - 90.4
    * - noise from 0.1 to 100 Hz (uVrms)
-     - 0.786
-     - 0.734
-     - 0.870
+     - 0.731
+     - 0.674
+     - 0.819
    * - filter corner, normal mode (Hz)
-     - 234.9
-     - 295.2
-     - 197.4
+     - 112.3
+     - 109.9
+     - 114.3
    * - filter corner, boosted (Hz)
-     - 4347
-     - 5372
-     - 3630
+     - 1671
+     - 1615
+     - 1684
    * - filter response at 20 kHz (dB)
-     - -14.3
-     - -11.8
-     - -16.6
+     - -18.4
+     - -17.0
+     - -20.7
    * - largest excess over one pole to 20 kHz (dB)
-     - 26.9
-     - 25.8
-     - 26.9
+     - 30.3
+     - 30.8
+     - 29.7
 
 
 The drawn core (gopowersense_core) measures 57,838 um2 as signoff measures it.

@@ -278,10 +278,10 @@ Filter current above its target
    of the next note: 0.995 and 15.8 nA at tt (bias_currents), 112.4 Hz in normal mode (corner_filter).
 
 Filter corner from a feed in another inversion level
-   Itau comes from a 0.42/36 um pfet feed against the 4/8 um IREF diode, so the normal-mode corner is 235 Hz
-   at tt, 295 Hz at ss and 197 Hz at ff (corner_filter) against a corner near 100 Hz, and it follows the
-   supply. A bias block that derives Itau from IREF by ratios of matched units was designed and is not in
-   the macro yet. Its structure: six copies of the IREF diode in series, a five-to-two nfet turnaround, a
+   Itau came from a 0.42/36 um pfet feed against the 4/8 um IREF diode, so the normal-mode corner was 235 Hz
+   at tt, 295 Hz at ss and 197 Hz at ff (corner_filter) against a corner near 100 Hz, and it followed the
+   supply. Fixed by the second matched-unit block below, now in the macro: 112.4, 109.9 and 114.3 Hz. A first
+   bias block that derived Itau from IREF by ratios of matched units was designed and not taken. Its structure: six copies of the IREF diode in series, a five-to-two nfet turnaround, a
    sixteen-unit feed diode and sixteen feed units, of which one feeds the master in normal mode and all
    sixteen in boost, a master identical to one filter unit, 5 pF on md, and a start-up helper that mirrors a
    25 nA reference less a replica of the master into md and the feed gate while boosted. On its own

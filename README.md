@@ -52,23 +52,23 @@ schematic' for every row of this configuration, while the run folders' cells.spi
 <!-- results table, written by scripts/datasheet.py -->
 | row | limit | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 | source |
 |---|---|---|---|---|---|
-| offset | -250 to 250 uV | -68.3 to 99.9 | -72.6 to 116.5 | -62.7 to 83.1 | transistors, core extracted |
-| gain_low | at least 18 V/V | 19.59 | 19.53 | 19.24 | transistors, core extracted |
-| gain_high | at most 22 V/V | 19.60 | 19.54 | 19.25 | transistors, core extracted |
-| function | 180 to 220 mV | 195.7 | 195.3 | 192.4 | transistors, core extracted |
-| function_typical | 18 to 22 V/V | 19.30 |  |  | transistors, core extracted |
-| ripple | at most 400 uVpp | 128.9 | 145.0 | 92.7 | transistors, core extracted |
+| offset | -250 to 250 uV | -87.4 to 115.0 | -102.3 to 134.6 | -70.1 to 95.3 | transistors, core extracted |
+| gain_low | at least 18 V/V | 19.58 | 19.51 | 19.26 | transistors, core extracted |
+| gain_high | at most 22 V/V | 19.58 | 19.51 | 19.26 | transistors, core extracted |
+| function | 180 to 220 mV | 195.7 | 195.1 | 192.6 | transistors, core extracted |
+| function_typical | 18 to 22 V/V | 18.73 |  |  | transistors, core extracted |
+| ripple | at most 400 uVpp | 90.1 | 94.8 | 63.3 | transistors, core extracted |
 | noise | at most 150 nV/rtHz | 83.8 to 83.8 | 78.9 to 78.9 | 91.5 to 91.5 | transistors, core extracted |
-| power | at most 16 uW | 14.7 |  |  | transistors, core extracted |
-| powerdown | at most 20 nA | 8.8 |  |  | transistors, core extracted |
-| powerdown_hot | at most 200 nA |  |  | 11.8 | transistors, core extracted |
-| wake | at most 2 ms | 1.15 | 1.20 | 1.15 | transistors, core extracted |
+| power | at most 16 uW | 14.8 |  |  | transistors, core extracted |
+| powerdown | at most 20 nA | 10.3 |  |  | transistors, core extracted |
+| powerdown_hot | at most 200 nA |  |  | 12.5 | transistors, core extracted |
+| wake | at most 2 ms | 1.07 | 1.07 | 1.07 | transistors, core extracted |
 | startup | at most 300 us | 200 | 200 | 200 | transistors, core extracted |
 | phase_margin | at least 45 deg | 83.3 | 83.9 | 82.7 | transistors, core extracted |
 | phase_margin_common | at least 45 deg | 67.7 | 67.2 | 68.2 | transistors, core extracted |
 | core_gain | 18 to 22 V/V | 18.99 | 19.02 | 18.89 | extracted core |
-| model_gain | -2 to 2 % | 0.33 | 0.04 | 1.69 | model and transistors |
-| linearity | at most 0.5 % FS | 0.047 | 0.034 | 0.123 | model |
+| model_gain | -2 to 2 % | 0.35 | 0.19 | 1.57 | model and transistors |
+| linearity | at most 0.5 % FS | 0.047 | 0.035 | 0.124 | model |
 | sequencer_bench | at most 0 | 0 |  |  | RTL in Icarus |
 | sequencer_reset | at most 0 | 0 |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  | routed sequencer |
@@ -249,32 +249,34 @@ The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `m
 
 ## Bench time
 
-A clean-clone run of .ci/run on the same design, alone on the machine, took 2253 s (37.5 min) against the 30
-minutes aimed at: 1827 s of rows,
-398 s of faults after them and the rest in the build, pytest and the core's configuration. Wall seconds of each
-bench in that run, from the run folders' file times, summed over its corners and seeds, with signoff running up
-to eight runs at once. Each ngspice run has one thread, and each gain run starts three ngspice runs at once.
+A clean-clone run of .ci/run on the design above, alone on the machine, took 2718 s (45.3 min) against the 30
+minutes aimed at: 2250 s of rows, 441 s of faults after them and the rest in the build, pytest and the core's
+configuration. The results table and the plots come from that run. Wall seconds of each bench in it, from the
+run folders' file times, summed over its corners and seeds, with signoff running up to eight runs at once.
+Each ngspice run has one thread, and each gain run starts three ngspice runs at once.
 
 | bench | deck | runs | wall time (s) | longest run (s) |
 |---|---|---|---|---|
-| offset | analog chain, 1.05 ms | 30 | 2130 | 274 (ff, seed 6) |
-| wake | whole macro, 2.0 ms | 3 | 1889 | 649 (ss) |
-| typ | whole macro, 5.1 ms | 1 | 1391 | 1391 |
-| powerdown | whole macro, 1.95 ms | 2 | 1045 | 524 (tt) |
-| gain | analog chain, 2.2 ms, one run a point | 3 | 639 | 234 (tt) |
-| power | whole macro, 1.3 ms | 1 | 490 | 490 |
-| ripple | analog chain, 1.55 ms | 3 | 438 | 157 (tt) |
-| model | block decks and the analog chain at two points | 3 | 353 | 130 (tt) |
-| flow | stock OpenROAD flow | 1 | 80 | 80 |
-| noise, stability | held analog chain, .noise and .ac | 6 | 32 | 7 |
-| faults | power at tt, model at three corners, sequencer | 5 | 719 | 396 (power) |
+| offset | analog chain, 1.05 ms | 30 | 3569 | 384 (ff, seed 6) |
+| wake | whole macro, 2.0 ms | 3 | 2293 | 833 (tt) |
+| typ | whole macro, 5.1 ms | 1 | 1523 | 1523 |
+| powerdown | whole macro, 1.95 ms | 2 | 1486 | 768 (ff) |
+| gain | analog chain, 2.2 ms, one run a point | 3 | 1007 | 422 (ff) |
+| power | whole macro, 1.3 ms | 1 | 643 | 643 |
+| ripple | analog chain, 1.55 ms | 3 | 549 | 216 (tt) |
+| model | block decks and the analog chain at two points | 3 | 491 | 189 (ff) |
+| flow | stock OpenROAD flow | 1 | 67 | 67 |
+| noise, stability | held analog chain, .noise and .ac | 6 | 43 | 10 |
+| faults | power at tt, model at three corners, sequencer | 3 | 733 | 441 (power) |
 
-typ is the longest run and, dispatched about 7 minutes in because signoff starts the runs in the order of
-the rows, ends the rows. It ramps the input over 4 ms, because on shorter ramps the filter's shelf biases the
-fit (doc/failures.rst, Run time). typ and the wake run at ss are the two runs longer than 10 minutes. The run
-before the analog chain took 5975 s. The clean-clone run behind the results above took 2573 s, with the ripple
-half of `make mc` and `make model` sharing the eight cores with it, so its bench times are not given. A
-later clean-clone run of the same design, alone on the machine, took 2036 s with the same figures.
+typ is the longest run and, dispatched 725 s in because signoff starts the runs in the order of the rows,
+ends the rows. It ramps the input over 4 ms, because on shorter ramps the filter's shelf biases the fit
+(doc/failures.rst, Run time). typ and the three wake runs are the runs longer than 10 minutes. Against the
+previous design's 2036 s (its rows 1827 s in the run whose bench times were given before), the rows took 423 s
+longer: typ started about 5 minutes later, and with the matched-unit bias block in them the whole-macro
+benches ran 9 % (typ), 21 % (wake, summed), 31 % (power) and 42 % (powerdown, summed) longer and the analog
+chain's 31 % (gain) to 68 % (offset, summed), where the offset seeds at ff took up to 384 s. This is an
+inference from the two runs' file times, not a profile. The run before the analog chain took 5975 s.
 
 At tt_027C_1v80 with no mismatch the analog chain and the whole macro agree as follows (`signoff sim` with
 `--samples 0`, the whole macro from the offset, gain and ripple decks as they stood before the chain, the gain
