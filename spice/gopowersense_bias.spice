@@ -183,8 +183,8 @@ xmfol fold md ntau vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmsink ntau nf vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * filter cascode bias
-* one 2 um unit of the IREF diode, 50 nA, into two 8/4 nfet diodes: about 1.0 V at tt, 1.1 V at ss and 0.87 V
-* at ff, inside the window where the filter cascodes and input devices stay saturated over 0.1 to 0.7 uA
+* one 2 um unit of the IREF diode, 50 nA, into two 8/4 nfet diodes: 1.03, 1.12 and 0.91 V at tt, ss and ff
+* (bias_currents), inside the window where the filter cascodes and input devices stay saturated over 0.1 to 0.7 uA
 * a fixed level, so that the filter drains keep their voltage when boost is released
 * enabled by EN, so that it has settled on the cascode gates before bias_en rises
 xmcrow cr gref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

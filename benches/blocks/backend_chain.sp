@@ -1,6 +1,7 @@
 back end from the vtoi through both filters to the loads, boost on
 .include spice/gopowersense_vtoi.spice
 .include spice/gopowersense_filter.spice
+.include benches/vcas_fixture.spice
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -20,10 +21,8 @@ xunit_c unit_2 ntau unit_3 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=
 xunit_d unit_3 ntau unit_4 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* filter cascode bias, bench fixture: the bias block's generator, 50 nA into two 8/4 nfet diodes
-icas vdd vcas dc 50n
-xcas_a vcas vcas cas_1 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcas_b cas_1 cas_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* filter cascode bias, bench fixture
+xvcas vdd vcas vcas_fixture
 
 * the filter is non-inverting, so the one fed by ioutp drives outp
 xvtoi vdd 0 inp inn ioutp ioutn en ib gopowersense_vtoi

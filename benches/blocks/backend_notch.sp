@@ -1,6 +1,7 @@
 back end with the demodulated OTA waveform at full scale, boost on
 .include spice/gopowersense_vtoi.spice
 .include spice/gopowersense_filter.spice
+.include benches/vcas_fixture.spice
 
 * after every chopper edge the demodulated OTA output starts from the opposite sign
 * and settles with the OTA's closed-loop time constant, as in the whole macro
@@ -22,10 +23,8 @@ xunit_c unit_2 ntau unit_3 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=
 xunit_d unit_3 ntau unit_4 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* filter cascode bias, bench fixture: the bias block's generator, 50 nA into two 8/4 nfet diodes
-icas vdd vcas dc 50n
-xcas_a vcas vcas cas_1 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcas_b cas_1 cas_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* filter cascode bias, bench fixture
+xvcas vdd vcas vcas_fixture
 
 xvtoi vdd 0 inp inn ioutp ioutn en ib gopowersense_vtoi
 xfilter_p vdd 0 ioutp outp ntau preset en vcas gopowersense_filter

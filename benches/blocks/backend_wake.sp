@@ -1,6 +1,7 @@
 back end start-up from enable, then a full-scale step, boost on
 .include spice/gopowersense_vtoi.spice
 .include spice/gopowersense_filter.spice
+.include benches/vcas_fixture.spice
 
 vsupply vdd 0 {vdd}
 ven en_src 0 pwl(0 0 10u 0 10.01u {vdd})
@@ -23,10 +24,8 @@ xunit_c unit_2 ntau unit_3 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=
 xunit_d unit_3 ntau unit_4 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* filter cascode bias, bench fixture: the bias block's generator, 50 nA into two 8/4 nfet diodes
-icas vdd vcas dc 50n
-xcas_a vcas vcas cas_1 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcas_b cas_1 cas_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* filter cascode bias, bench fixture
+xvcas vdd vcas vcas_fixture
 
 xvtoi vdd 0 inp inn ioutp ioutn en ib gopowersense_vtoi
 vmeter_p ioutp filter_in_p 0

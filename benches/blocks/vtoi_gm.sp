@@ -1,6 +1,7 @@
 vtoi transconductance and headroom over the full-scale input
 .include spice/gopowersense_vtoi.spice
 .include spice/gopowersense_filter.spice
+.include benches/vcas_fixture.spice
 
 vsupply vdd 0 {vdd}
 ven en 0 {vdd}
@@ -28,10 +29,8 @@ xunit_c unit_2 ntau unit_3 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=
 xunit_d unit_3 ntau unit_4 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xunit_e unit_4 ntau 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-* filter cascode bias, bench fixture: the bias block's generator, 50 nA into two 8/4 nfet diodes
-icas vdd_load vcas dc 50n
-xcas_a vcas vcas cas_1 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcas_b cas_1 cas_1 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* filter cascode bias, bench fixture
+xvcas vdd_load vcas vcas_fixture
 
 * degeneration at this corner, from a copy of one unit
 vref ref 0 1
