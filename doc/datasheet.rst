@@ -46,7 +46,12 @@ Pins
      - shunt sense, INP = INN + Vd with Vd from -10 to +10 mV and INN at VSS potential
    * - OUTP, OUTN
      - output
-     - differential output, 20 x Vd, common mode near 0.13 V, for a 2 pF sampling load on each
+     - differential output, 20 x Vd, common mode near 0.13 V, for a 2 pF sampling load on each. The source
+       resistance of each output is its res_high_po load, 333.7 kOhm at tt_027C_1v80, 370.9 kOhm at
+       ss_000C_1v62 and 294.5 kOhm at ff_070C_1v98 (rl_ohm of benches/model_backend.sp in the model bench).
+       A sampling capacitor connected at another voltage settles with the time constant of that resistance
+       and the capacitance on the pin (0.67 us for 2 pF at typical) and needs about seven time constants to
+       acquire to 0.1 %.
    * - EN
      - input
      - enable, active high, asynchronous to CLK
@@ -67,10 +72,11 @@ Wake sequence
 -------------
 
 EN low resets the sequencer at once and puts the macro in power-down, with every mirror gate on its rail, the
-IREF pin floating and the choppers static. A rising EN passes a two-stage synchronizer, after which the states
-follow on rising CLK edges. The feedback capacitors leave reset only while the input chopper is idle (both Cin
-inputs on INN), and chopping starts one cycle later. The filters run boosted sixteenfold while the output settles
-and return to their normal corner with READY.
+IREF pin floating and the choppers static. EN must be held low while VDD rises, because EN low is the
+sequencer's only reset. A rising EN passes a two-stage synchronizer, after which the states follow on rising
+CLK edges. The feedback capacitors leave reset only while the input chopper is idle (both Cin inputs on INN),
+and chopping starts one cycle later. The filters run boosted sixteenfold while the output settles and return to
+their normal corner with READY.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +161,11 @@ Operating conditions
    * - CLK
      - 20 kHz, 50 % duty, edges of up to 10 ns through 1 kOhm
    * - IREF
-     - 100 nA sink while EN is high
+     - 100 nA sink while EN is high, which must hold its current down to 0.48 V at the pin. The reference
+       diode pulls the pin up from its floating level near VSS within 10 ns of EN. From 1 us after EN the pin
+       lies between 0.48 V (ss_000C_1v62) and 1.02 V (ff_070C_1v98), and it settles at 0.73, 0.50 and 0.99 V
+       at tt, ss and ff (waveforms of the wake bench at the three corners, core extracted, whose sink is a
+       100 nA source with 1 GOhm and 1 pF).
    * - load
      - 2 pF on each of OUTP and OUTN
 
@@ -166,6 +176,10 @@ leaves from their schematics with estimated wire loads between blocks, and the s
 transistor-level cells. The noise figure is an estimate from .noise of the unchopped path, since ngspice has no
 periodic noise analysis and its devices are silent in transient. The 0.1 to 100 Hz noise counts the chopped
 front end only. The V-to-I and the filters are not chopped, and their own noise in that band is not estimated.
+The linearity figure is the model's end-point INL in % of the 200 mV full-scale output. The model's curve bows
+less than the transistors' at ff_070C_1v98, where the transistors' end-point INL is above the 0.5 % stretch
+figure. No bench reads the shape of the transistors' curve, because the model bench compares only the gain
+between 0 and +10 mV.
 
 .. include:: datasheet_tables.rst
 
@@ -188,7 +202,8 @@ Curves
 
 .. figure:: plots/inl.png
 
-   Integral nonlinearity of the model's transfer curve over -10 to +10 mV at the three corners (model bench).
+   Integral nonlinearity of the model's transfer curve over -10 to +10 mV at the three corners, in % of the
+   200 mV full-scale output (model bench).
 
 Layout
 ------

@@ -232,3 +232,9 @@ Their failing cases are figures of those runs and of that calculation.
        and powerdown stay on the whole macro, and the wake deck is 2.0 ms long instead of 3.6 ms.
      - The agreement runs at tt_027C_1v80 with no mismatch, chain against whole macro, in the README's
        bench-time section. The clean-clone run of .ci/run and its time, also there.
+   * - G4
+     - Documents. INL in % of span under a % FS row. No IREF pin voltage, output resistance or EN-low
+       power-up rule.
+     - moderate
+     - INL in % of 200 mV full scale. README and datasheet give the rest.
+     - tests/test_model.py, row linearity.

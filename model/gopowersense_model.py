@@ -8,6 +8,7 @@ CHOP_FREQUENCY = 20e3
 HALF_PERIOD = 0.5 / CHOP_FREQUENCY
 CIN_UNITS = 21
 CF_UNITS = 1
+FULL_SCALE_OUTPUT = 0.2
 
 
 class ModelError(Exception):
@@ -84,14 +85,19 @@ def slope(vd, vout, low, high):
     return (np.interp(high, vd, vout) - np.interp(low, vd, vout)) / (high - low)
 
 
-def integral_nonlinearity(vd, vout):
-    """Largest distance from the end-point line, in % of the output span."""
+def end_point_deviation(vd, vout, full_scale=FULL_SCALE_OUTPUT):
+    """Distance of each point from the end-point line, in % of the full-scale output."""
     vd, vout = np.asarray(vd, dtype=float), np.asarray(vout, dtype=float)
     span = vout[-1] - vout[0]
     if span == 0:
         raise ModelError("the transfer curve has no span")
     line = vout[0] + span * (vd - vd[0]) / (vd[-1] - vd[0])
-    return 100.0 * np.max(np.abs(vout - line)) / abs(span)
+    return 100.0 * (vout - line) / full_scale
+
+
+def integral_nonlinearity(vd, vout, full_scale=FULL_SCALE_OUTPUT):
+    """Largest distance from the end-point line, in % of the full-scale output."""
+    return float(np.max(np.abs(end_point_deviation(vd, vout, full_scale))))
 
 
 def charge_injection_offset(charge_per_period, source_resistance, chop_frequency=CHOP_FREQUENCY):

@@ -44,7 +44,7 @@ ROWS = (
     ("phase_margin_common", "OTA common-mode loop", EXTRACTED, 1),
     ("core_gain", "core alone, chopped gain at +10 mV", "extracted core", 2),
     ("model_gain", "model gain against the transistor gain", "model and transistors", 2),
-    ("linearity", "INL over -10 to +10 mV (stretch)", "model", 3),
+    ("linearity", "end-point INL of the model over -10 to +10 mV (stretch)", "model", 3),
     ("sequencer_bench", "self-checking testbench", "RTL in Icarus", 0),
     ("sequencer_reset", "unknown outputs through reset", "RTL in Icarus", 0),
     ("flow_violations", "DRC and antenna after routing", "routed sequencer", 0),
@@ -216,7 +216,7 @@ def tables(found, locked, shares, summary, area, sources):
                 "and whose whole-macro wakes give the transistor gain beside it.\n")
     names = (
         ("model_gain_vv", "model gain (V/V)", 3), ("transistor_gain_vv", "transistor gain (V/V)", 3),
-        ("gain_error_pct", "gain error (%)", 2), ("inl_pct", "INL (% of full scale)", 3),
+        ("gain_error_pct", "gain error (%)", 2), ("inl_pct", "INL (% of the 200 mV full scale)", 3),
         ("model_offset_uv", "charge-injection offset (uV)", 2),
         ("model_ripple_uvpp", "ripple, input-referred (uVpp)", 1),
         ("model_noise_floor_nv", "chopped noise floor (nV/rtHz)", 1),
@@ -294,7 +294,7 @@ def plot_inl(model, folder):
         data = records(Path(model) / corner / "model_transfer.csv", ["vd_mv", "inl_pct"])
         axis.plot(data["vd_mv"], data["inl_pct"], label=corner)
     axis.set_xlabel("Vd (mV)")
-    axis.set_ylabel("INL (% of full scale)")
+    axis.set_ylabel("INL (% of 200 mV full scale)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

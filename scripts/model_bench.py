@@ -321,12 +321,12 @@ def run(environment):
 def write_records(folder, results):
     """The transfer curve, its nonlinearity and the noise density as CSV files beside the run."""
     vd, vout = results["curve"]
-    line = vout[0] + (vout[-1] - vout[0]) * (vd - vd[0]) / (vd[-1] - vd[0])
+    deviation = model.end_point_deviation(vd, vout)
     with open(folder / "model_transfer.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["vd_mv", "vout_mv", "inl_pct"])
-        for x, y, z in zip(vd, vout, line):
-            writer.writerow([f"{x * 1e3:.4f}", f"{y * 1e3:.6f}", f"{100 * (y - z) / abs(vout[-1] - vout[0]):.6f}"])
+        for x, y, z in zip(vd, vout, deviation):
+            writer.writerow([f"{x * 1e3:.4f}", f"{y * 1e3:.6f}", f"{z:.6f}"])
     frequency, total_in, thermal_in = results["noise"]
     with open(folder / "model_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)

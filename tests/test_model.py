@@ -81,10 +81,29 @@ def test_straight_curve_has_no_nonlinearity():
     assert model.integral_nonlinearity(vd, vout) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_known_bow():
+def test_known_bow_in_percent_of_full_scale():
+    # 1 mV of bow on a curve spanning 392 mV is 0.5 % of the 200 mV full scale, not 0.26 % of the span
+    vd = np.linspace(-10e-3, 10e-3, 201)
+    vout = 19.6 * vd + 1e-3 * (1 - (vd / 10e-3) ** 2)
+    assert model.integral_nonlinearity(vd, vout) == pytest.approx(0.5)
+
+
+def test_deviation_keeps_its_sign():
+    vd = np.linspace(-10e-3, 10e-3, 201)
+    bow = 1e-3 * (1 - (vd / 10e-3) ** 2)
+    above = model.end_point_deviation(vd, 20.0 * vd + bow)
+    below = model.end_point_deviation(vd, 20.0 * vd - bow)
+    assert above[100] == pytest.approx(0.5)
+    assert below[100] == pytest.approx(-0.5)
+    assert above[0] == pytest.approx(0.0, abs=1e-12) and above[-1] == pytest.approx(0.0, abs=1e-12)
+    assert model.integral_nonlinearity(vd, 20.0 * vd - bow) == pytest.approx(0.5)
+
+
+def test_full_scale_sets_the_unit():
     vd = np.linspace(-1.0, 1.0, 201)
     vout = vd + 0.01 * (1 - vd ** 2)
-    assert model.integral_nonlinearity(vd, vout) == pytest.approx(0.5)
+    assert model.integral_nonlinearity(vd, vout, full_scale=2.0) == pytest.approx(0.5)
+    assert model.integral_nonlinearity(vd, vout, full_scale=1.0) == pytest.approx(1.0)
 
 
 def test_vtoi_shape_bends_the_curve():

@@ -29,10 +29,10 @@ EN  ---------- sequencer --- bias_en, chop_en, reset, boost --- bias mirror <---
 | VDD | supply | 1.62 to 1.98 V, always on |
 | VSS | ground | the quiet end of the shunt |
 | INP, INN | input | shunt sense, INP = INN + Vd with Vd from -10 to +10 mV |
-| OUTP, OUTN | output | differential, 20 x Vd, 2 pF load on each |
-| EN | input | enable, active high, asynchronous to CLK |
+| OUTP, OUTN | output | differential, 20 x Vd, 2 pF load on each. Each output's source resistance is its res_high_po load (333.7, 370.9 and 294.5 kOhm at tt, ss and ff), so a sampling capacitor needs about seven time constants of that resistance and its own capacitance to acquire to 0.1 % |
+| EN | input | enable, active high, asynchronous to CLK, held low while VDD rises because EN low is the sequencer's only reset |
 | CLK | input | chopper and sequencer clock, 20 kHz, 50 % duty, may run while EN is low |
-| IREF | input | 100 nA drawn out of the pin while EN is high |
+| IREF | input | 100 nA drawn out of the pin while EN is high, by a sink that holds it down to 0.48 V at the pin |
 | READY | output | high once the output is valid in normal mode |
 
 ## Results
@@ -76,9 +76,12 @@ schematic' for every row of this configuration, while the run folders' cells.spi
 | flow_slack_fast | at least 0 ns | 0.207 |  |  | routed sequencer, OpenSTA |
 <!-- end of results table -->
 
-Every figure in the table is from the extracted core, except the sequencer's and the flow's. The model_gain and
-linearity rows compare the model, built from block runs on the extracted core and the other leaves'
-schematics, with the analog chain at the same corner.
+Every figure in the table is from the extracted core, except the sequencer's and the flow's. The model_gain row
+compares the model, built from block runs on the extracted core and the other leaves' schematics, with the
+analog chain at the same corner. The linearity row is the model's end-point INL in % of the 200 mV full-scale
+output, and no bench reads the shape of the transistors' curve, because the model bench compares only the gain
+between 0 and +10 mV. The model's curve bows less than the transistors' at ff_070C_1v98, where the transistors'
+end-point INL is above the 0.5 % stretch figure.
 
 On 30 seeds a corner (`make mc`, the analog chain with the core extracted) the offset has mean and sigma of
 5.4 and 62.1 uV at tt, 4.7 and 72.1 uV at ss and 6.5 and 51.5 uV at ff, so |mean| plus 3 sigma is 192, 221
@@ -123,9 +126,9 @@ one after another beside the two chain runs.
 
 The bench then runs the analog chain at 0 and +10 mV (benches/gain_point.sp, the deck of the gain bench) and
 reads each run with scripts/gain_figures.py. gain_error_pct is the model's gain between those two points
-against the chain's, and inl_pct the largest distance of the model's transfer curve from its
-end-point line over -10 to +10 mV, in % of the curve's span. `make model` runs the bench at the three corners
-and writes the transfer curves (201 points with their INL), the noise densities and a summary to build/model.
+against the chain's, and inl_pct the largest distance of the model's transfer curve from its end-point line
+over -10 to +10 mV, in % of the 200 mV full-scale output. `make model` runs the bench at the three corners and
+writes the transfer curves (201 points with their INL), the noise densities and a summary to build/model.
 
 | figure | tt_027C_1v80 | ss_000C_1v62 | ff_070C_1v98 |
 |---|---|---|---|
