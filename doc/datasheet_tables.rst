@@ -129,10 +129,10 @@ Min and max are over the three corners (and the ten seeds a corner of the offset
      - -2 to 2 %
      - model and transistors
    * - linearity
-     - INL over -10 to +10 mV (stretch)
-     - 0.035
-     - 0.047
-     - 0.124
+     - end-point INL of the model over -10 to +10 mV (stretch)
+     - 0.068
+     - 0.093
+     - 0.242
      - at most 0.5 % FS
      - model
    * - sequencer_bench
@@ -224,10 +224,10 @@ From the model bench at each corner, whose block simulations give the model its 
      - 0.35
      - 0.19
      - 1.57
-   * - INL (% of full scale)
-     - 0.047
-     - 0.035
-     - 0.124
+   * - INL (% of the 200 mV full scale)
+     - 0.093
+     - 0.068
+     - 0.242
    * - charge-injection offset (uV)
      - -0.00
      - -0.00

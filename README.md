@@ -68,7 +68,7 @@ schematic' for every row of this configuration, while the run folders' cells.spi
 | phase_margin_common | at least 45 deg | 67.7 | 67.2 | 68.2 | transistors, core extracted |
 | core_gain | 18 to 22 V/V | 18.99 | 19.02 | 18.89 | extracted core |
 | model_gain | -2 to 2 % | 0.35 | 0.19 | 1.57 | model and transistors |
-| linearity | at most 0.5 % FS | 0.047 | 0.035 | 0.124 | model |
+| linearity | at most 0.5 % FS | 0.093 | 0.068 | 0.242 | model |
 | sequencer_bench | at most 0 | 0 |  |  | RTL in Icarus |
 | sequencer_reset | at most 0 | 0 |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  | routed sequencer |
@@ -254,8 +254,11 @@ The kit is sky130A under $PDK_ROOT. .ci/run installs what is missing and runs `m
 
 A clean-clone run of .ci/run on the design above, alone on the machine, took 2718 s (45.3 min) against the 30
 minutes aimed at: 2250 s of rows, 441 s of faults after them and the rest in the build, pytest and the core's
-configuration. The results table and the plots come from that run. Wall seconds of each bench in it, from the
-run folders' file times, summed over its corners and seeds, with signoff running up to eight runs at once.
+configuration. The results table and the plots come from a later clean-clone run, also alone on the machine,
+whose only change was the model's INL in % of the 200 mV full scale. It gave every other figure unchanged and
+took 3856 s (3190 s of rows and 637 s of faults) on the same benches, so the longer time is put down to the
+machine, an inference that no profile backs. Wall seconds of each bench in the 2718 s run, from the run
+folders' file times, summed over its corners and seeds, with signoff running up to eight runs at once.
 Each ngspice run has one thread, and each gain run starts three ngspice runs at once.
 
 | bench | deck | runs | wall time (s) | longest run (s) |
