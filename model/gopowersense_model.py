@@ -85,19 +85,19 @@ def slope(vd, vout, low, high):
     return (np.interp(high, vd, vout) - np.interp(low, vd, vout)) / (high - low)
 
 
-def end_point_deviation(vd, vout, full_scale=FULL_SCALE_OUTPUT):
+def end_point_deviation(vd, vout):
     """Distance of each point from the end-point line, in % of the full-scale output."""
     vd, vout = np.asarray(vd, dtype=float), np.asarray(vout, dtype=float)
     span = vout[-1] - vout[0]
     if span == 0:
         raise ModelError("the transfer curve has no span")
     line = vout[0] + span * (vd - vd[0]) / (vd[-1] - vd[0])
-    return 100.0 * (vout - line) / full_scale
+    return 100.0 * (vout - line) / FULL_SCALE_OUTPUT
 
 
-def integral_nonlinearity(vd, vout, full_scale=FULL_SCALE_OUTPUT):
+def integral_nonlinearity(vd, vout):
     """Largest distance from the end-point line, in % of the full-scale output."""
-    return float(np.max(np.abs(end_point_deviation(vd, vout, full_scale))))
+    return float(np.max(np.abs(end_point_deviation(vd, vout))))
 
 
 def charge_injection_offset(charge_per_period, source_resistance, chop_frequency=CHOP_FREQUENCY):

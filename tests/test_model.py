@@ -99,13 +99,6 @@ def test_deviation_keeps_its_sign():
     assert model.integral_nonlinearity(vd, 20.0 * vd - bow) == pytest.approx(0.5)
 
 
-def test_full_scale_sets_the_unit():
-    vd = np.linspace(-1.0, 1.0, 201)
-    vout = vd + 0.01 * (1 - vd ** 2)
-    assert model.integral_nonlinearity(vd, vout, full_scale=2.0) == pytest.approx(0.5)
-    assert model.integral_nonlinearity(vd, vout, full_scale=1.0) == pytest.approx(1.0)
-
-
 def test_vtoi_shape_bends_the_curve():
     vtoi_input = np.linspace(-0.25, 0.25, 51)
     shape = vtoi_input - 0.5 * vtoi_input ** 3
